@@ -1,0 +1,13 @@
+* cistemp PGA: CDS switched-capacitor amplifier, gain 12 or 48 with offset
+
+.subckt cistemp_pga VDD VSS VREF IB SENSE OUT RST OFF GAIN
+xota VDD VSS VREF VG OUT IB cistemp_fc
+xcap SENSE VG OUT G12 OFFD cistemp_pgacap
+xsw VDD VSS VREF RST OFF GAIN VG OUT G12 OFFD cistemp_pgasw
+
+* WIRE ESTIMATES
+* Bottom plates of C1 over the substrate, and the virtual ground routed across the array.
+csense_wire SENSE VSS 350f
+cvg_wire VG VSS 150f
+cout_wire OUT VSS 200f
+.ends cistemp_pga
