@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sc
 .PHONY: all netlists schematics check clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists cosim
 
 schematics: $(SCHEMATICS)
 

@@ -1,0 +1,112 @@
+# Sequencer
+
+The sequencer (`rtl/cistemp_seq.sv`) runs the conversion from one 2 MHz clock. A conversion is 40 cycles of 500 ns, numbered 0 to 39, and every output is a register, so each output moves only on a rising clock edge. MODE and SITE are taken on the edge that starts cycle 0 and hold for the whole conversion. GAIN follows the taken MODE and SEL is the one-hot code of the taken SITE.
+
+| Cycle | EN[7:0] | RST | OFF | SAMPLE |
+|---|---|---|---|---|
+| 0 to 16 (phase A) | all ones | 1 | 0 | 1 |
+| 17 | all ones | 1 | 0 | 1 |
+| 18 | all ones | 1 | 0 | 0 |
+| 19 | all ones | 0 | 0 | 0 |
+| 20 to 37 (phase B) | one-hot at the pointer | 0 | MODE | 1 |
+| 38 | one-hot at the pointer | 0 | MODE | 1 |
+| 39 | one-hot at the pointer | 0 | MODE | 0 |
+
+SAMPLE is high from the start of each phase, so the ADC capacitor stays on OUT and the PGA recharges it during the whole phase. The ADC holds OUT on the falling edges of SAMPLE, at the ends of cycles 17 and 38. No analog control (EN, RST, OFF, GAIN, SEL) moves in the cycle after either edge.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 2 MHz clock, rising edge |
+| rst_n | input | 1 | asynchronous reset, active low |
+| mode | input | 1 | 0 wide range (gain 12), 1 zoomed range (gain 48 with offset) |
+| hold | input | 1 | 1 stops the DEM pointers |
+| site | input | 2 | pnp site |
+| en | output | 8 | DEM unit enables |
+| rst | output | 1 | PGA reset switch |
+| off | output | 1 | offset capacitor drive |
+| gain | output | 1 | PGA gain switch |
+| sample | output | 1 | ADC sampling, held on the falling edge |
+| sel | output | 4 | site select, one-hot |
+
+## DEM pointers
+
+There is one 3-bit pointer for each combination of site and mode, eight in all. The pointer of the running combination moves on by one on the edge that ends cycle 39, unless HOLD is high on that edge. Eight conversions of one site and mode therefore use all eight units, even when sites are scanned or modes alternate in between.
+
+## Reset
+
+While RST_N is low the outputs are those of phase A with the ADC idle:
+
+| Output | Value in reset |
+|---|---|
+| EN[7:0] | 1111_1111 |
+| RST | 1 |
+| OFF | 0 |
+| GAIN | 0 |
+| SAMPLE | 0 |
+| SEL[3:0] | 0001 (site 0) |
+
+Every pointer returns to 0. The first rising clock edge after RST_N rises starts cycle 0 and takes MODE and SITE, so the first conversion after reset is a full one. RST_N is released asynchronously, so it must rise away from a rising clock edge. In the SoC it comes from a reset already synchronised to this clock.
+
+## Co-simulation link
+
+In ngspice the RTL runs inside d_cosim, compiled by Verilator through `ngspice vlnggen` (`make cosim` writes `build/cosim/cistemp_seq.so`). Verilator reorders the ports of the top module, so `rtl/cistemp_seq_cosim.sv` wraps the sequencer with one input vector and one output vector:
+
+| Bit | in[5:0] | out[15:0] |
+|---|---|---|
+| 0 | clk | en[0] |
+| 1 | rst_n | en[1] |
+| 2 | mode | en[2] |
+| 3 | site[0] | en[3] |
+| 4 | site[1] | en[4] |
+| 5 | hold | en[5] |
+| 6 | | en[6] |
+| 7 | | en[7] |
+| 8 | | sel[0] |
+| 9 | | sel[1] |
+| 10 | | sel[2] |
+| 11 | | sel[3] |
+| 12 | | rst |
+| 13 | | off |
+| 14 | | gain |
+| 15 | | sample |
+
+The d_cosim instance lists each vector MSB first, so its input list starts with hold and its output list with sample.
+
+`spice/cistemp_seq.spice` holds the subcircuit that the channel instantiates:
+
+```
+.subckt cistemp_seq_io VDD VSS CLK RST_N MODE HOLD SITE0 SITE1 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 RST OFF GAIN SAMPLE SEL0 SEL1 SEL2 SEL3
+```
+
+- The inputs enter through adc_bridge with one threshold at half of `{vdd}`, measured from VSS.
+- The outputs leave through dac_bridge from VSS to `{vdd}` with 2 ns rise and fall times. The kit standard cells in each block are the real interface and regenerate the edge.
+- The model path is `$ROOT/build/cosim/cistemp_seq.so`, which signoff resolves to the project root.
+
+Note that the dac_bridge levels follow the `{vdd}` parameter and not the VDD node. During a supply ramp the outputs can sit above VDD, which only the gates of the receiving cells see.
+
+## Testbench
+
+`benches/seq_cosim.sp` drives CLK, RST_N, MODE, SITE and HOLD from sources through 1 kΩ with 5 ns edges and loads every output with a sky130_fd_sc_hd__inv_2 (SAMPLE also with a buf_2). RST_N is low from t = 0, as in the channel benches. The run is 45 us: two zoomed-range conversions of site 2, a reset during the third conversion, and the first cycles of a wide-range conversion of site 1 after it. The deck compares the analog level of all 16 outputs mid-cycle at 17 instants with the table above, a one as at least 90% of VDD and a zero as at most 10%. It prints the number of mismatches as `errors` and the CPU time of the ngspice process as `cpu_s`.
+
+The instants cover cycles 0, 17, 18, 19, 20, 38 and 39 of both conversions, so the quiet cycles and the pointer moving from unit 0 to unit 1 are seen. Per-combination pointers and HOLD are not exercised by this deck.
+
+Run with:
+
+```
+make cosim
+signoff sim signoff/CONFIG.toml seq_cosim --corner tt
+```
+
+First-cut results (ngspice-45, kit cells as schematics). CPU time moves with the load on the machine, and the earlier runs of the same deck took 2.6 to 3.2 s.
+
+| Corner | errors | cpu_s |
+|---|---|---|
+| tt, 1.8 V, 27 °C | 0 | 1.7 |
+| tt, 1.6 V | 0 | 1.7 |
+| tt, 2.0 V | 0 | 2.4 |
+| ss, 1.6 V, −40 °C | 0 | 1.8 |
+| ff, 2.0 V, 125 °C | 0 | 1.6 |
+
+Part of each run (about 0.9 s on a loaded machine) is spent loading the models. A copy of the deck with two expected levels changed reported 4 mismatches. A build without `--x-initial-edge`, whose registers miss the reset that is low from t = 0, reported 67.
