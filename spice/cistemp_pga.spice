@@ -1,6 +1,6 @@
 * cistemp PGA: CDS switched-capacitor amplifier, gain 12 or 48 with offset
 
-.subckt cistemp_pga VDD VSS VREF IB SENSE OUT RST OFF GAIN
+.subckt cistemp_pga VDD VSS VREF IB SENSE OUT RST OFF GAIN VG
 xota VDD VSS VREF VG OUT IB cistemp_fc
 xcap SENSE VG OUT G12 OFFD cistemp_pgacap
 xsw VDD VSS VREF RST OFF GAIN VG OUT G12 OFFD cistemp_pgasw

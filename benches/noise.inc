@@ -1,0 +1,63 @@
+* Analog core held in one phase by static controls, for .noise. The including deck sets phase_b and mode.
+* Phase A: every unit on the site, PGA in reset. Phase B: unit 0 alone, PGA amplifying.
+
+.param vref_level=0.35
+
+xdut vdd 0 vref en0 en1 en2 en3 en4 en5 en6 en7 sel0 sel1 sel2 sel3 rst off gain out vg e0 e1 e2 e3 cistemp_core
+xsite0 e0 0 cistemp_site
+xsite1 e1 0 cistemp_site
+xsite2 e2 0 cistemp_site
+xsite3 e3 0 cistemp_site
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vref_source vref_s 0 dc {vref_level} ac 1
+rvref vref_s vref 1k
+
+* CONTROLS
+ven0 en0_s 0 {vdd}
+ven1 en1_s 0 {vdd * (1 - phase_b)}
+ven2 en2_s 0 {vdd * (1 - phase_b)}
+ven3 en3_s 0 {vdd * (1 - phase_b)}
+ven4 en4_s 0 {vdd * (1 - phase_b)}
+ven5 en5_s 0 {vdd * (1 - phase_b)}
+ven6 en6_s 0 {vdd * (1 - phase_b)}
+ven7 en7_s 0 {vdd * (1 - phase_b)}
+ren0 en0_s en0 1k
+ren1 en1_s en1 1k
+ren2 en2_s en2 1k
+ren3 en3_s en3 1k
+ren4 en4_s en4 1k
+ren5 en5_s en5 1k
+ren6 en6_s en6 1k
+ren7 en7_s en7 1k
+vsel0 sel0 0 {vdd}
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vrst rst_s 0 {vdd * (1 - phase_b)}
+rrst rst_s rst 1k
+voff off_s 0 {vdd * phase_b * mode}
+roff off_s off 1k
+vgain gain_s 0 {vdd * mode}
+rgain gain_s gain 1k
+
+* ADC LOAD, SAMPLING
+vsample sample 0 {vdd}
+xadc_buffer sample 0 0 vdd vdd sample_on sky130_fd_sc_hd__buf_2
+xadc_inverter sample_on 0 0 vdd vdd sample_off sky130_fd_sc_hd__inv_2
+xadc_n adc sample_on out 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadc_p adc sample_off out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xadc_cap adc 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+cadc_wire adc 0 50f
+
+* DC PATH FOR THE VIRTUAL GROUND
+* In phase B the virtual ground has no DC path. This bench-only resistor sets the operating point
+* and adds no noise; above 1 Hz its admittance is a thousandth of the caps'.
+rdc vg out 1e12 noisy=0
+
+* CHARGE FROZEN ON THE VIRTUAL GROUND, REFERRED TO THE INPUT
+* (C1 (vg - sense) + C2a (vg - out) + C2b (vg - g12) + COFF (vg - offd)) / C1, in units of Cu
+bfrozen frozen 0 v = (v(vg) - v(xdut.sense)) + (v(vg) - v(out)) / 48 + 3 * (v(vg) - v(xdut.xpga.g12)) / 48
++ + 7 * (v(vg) - v(xdut.xpga.offd)) / 48
+rfrozen frozen 0 1meg noisy=0

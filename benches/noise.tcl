@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+# Noise of one wide-range conversion and of a rotation average, estimated from .noise of the analog core
+# held in each phase. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
+#
+# The reading is Vout(B) - Vout(A). Three samples make it, each from its own phase's spectrum:
+# the charge frozen on the virtual ground when the reset opens, the ADC sample at the end of phase A,
+# and the ADC sample at the end of phase B. Each spectrum is weighted by the CDS transfer 4 sin^2(pi f T)
+# taken once for the pair, and the rotation average by |sum of 8 conversions|^2 / 64.
+# ngspice's devices are silent in transient, so this is an estimate from small-signal spectra.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "noise: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} { fail "$name is not set" }
+}
+
+set gain 12.0
+set cds_spacing 10.5e-6   ;# hold A to hold B
+set conversion 20e-6
+set per_kelvin [expr {1.380649e-23 / 1.602176634e-19 * log(8)}]
+
+# RUNS
+proc run_phase {phase_b} {
+    global env root
+    set folder [file join $env(SIGNOFF_DIR) [expr {$phase_b ? "phase_b" : "phase_a"}]]
+    file mkdir $folder
+    set deck [open [file join $folder deck.sp] w]
+    puts $deck "cistemp noise, phase [expr {$phase_b ? "B" : "A"}]"
+    puts $deck ".include \"$env(SIGNOFF_HEADER)\""
+    puts $deck ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $deck ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0"
+    puts $deck ".include \"[file join $root spice cistemp_core.spice]\""
+    puts $deck ".include \"[file join $root benches noise.inc]\""
+    puts $deck ".include \"[file join $root benches noise.ctl]\""
+    puts $deck ".end"
+    close $deck
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    if {$status} { fail "ngspice failed in [file tail $folder] (see $folder/run.log): $message" }
+    foreach pattern {{(?m)^Error\M.*$} {(?m)^.*simulation interrupted.*$}} {
+        if {[regexp $pattern $log line]} { fail "ngspice in [file tail $folder]: $line" }
+    }
+    set spectra {}
+    foreach name {frozen adc} {
+        lappend spectra [read_spectrum [file join $folder spectrum_$name.txt]]
+    }
+    return $spectra
+}
+
+# A spectrum is a list of {frequency density}, density in V/sqrt(Hz).
+proc read_spectrum {path} {
+    if {![file exists $path]} { fail "no spectrum $path" }
+    set file [open $path]
+    set points {}
+    foreach line [split [read $file] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq {}} continue
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
+            fail "$path: cannot read '$line'"
+        }
+        lappend points $fields
+    }
+    close $file
+    if {[llength $points] < 100} { fail "$path: only [llength $points] points" }
+    return $points
+}
+
+# WEIGHTED INTEGRAL
+# Each log interval is cut into 256 linear steps, with the density interpolated in log-log.
+proc integrate {spectrum weight} {
+    set total 0.0
+    foreach left [lrange $spectrum 0 end-1] right [lrange $spectrum 1 end] {
+        lassign $left f0 d0
+        lassign $right f1 d1
+        if {$d0 <= 0 || $d1 <= 0} continue
+        set slope [expr {log($d1 * $d1 / ($d0 * $d0)) / log($f1 / $f0)}]
+        set steps 256
+        set width [expr {($f1 - $f0) / $steps}]
+        for {set i 0} {$i < $steps} {incr i} {
+            set f [expr {$f0 + ($i + 0.5) * $width}]
+            set power [expr {$d0 * $d0 * pow($f / $f0, $slope)}]
+            set total [expr {$total + $power * [$weight $f] * $width}]
+        }
+    }
+    return $total
+}
+
+proc cds {f} {
+    global cds_spacing
+    set s [expr {sin(3.141592653589793 * $f * $cds_spacing)}]
+    return [expr {2.0 * $s * $s}]
+}
+
+proc rotation {f} {
+    global conversion
+    set x [expr {3.141592653589793 * $f * $conversion}]
+    set below [expr {8.0 * sin($x)}]
+    set transfer [expr {abs($below) < 1e-12 ? 1.0 : sin(8.0 * $x) / $below}]
+    return [expr {[cds $f] * $transfer * $transfer}]
+}
+
+lassign [run_phase 0] frozen_a adc_a
+lassign [run_phase 1] frozen_b adc_b
+
+# FIGURES
+# Input-referred variances, V^2
+set parts [dict create \
+    reset [list $frozen_a 1.0] \
+    adc_a [list $adc_a [expr {1.0 / ($gain * $gain)}]] \
+    phase_b [list $adc_b [expr {1.0 / ($gain * $gain)}]]]
+set single 0.0
+set averaged 0.0
+dict for {name part} $parts {
+    lassign $part spectrum scale
+    set variance [expr {$scale * [integrate $spectrum cds]}]
+    set single [expr {$single + $variance}]
+    set averaged [expr {$averaged + $scale * [integrate $spectrum rotation]}]
+    puts [format "%s_uv = %.3f" $name [expr {1e6 * sqrt($variance)}]]
+}
+puts [format "single_uv = %.3f" [expr {1e6 * sqrt($single)}]]
+puts [format "averaged_uv = %.3f" [expr {1e6 * sqrt($averaged)}]]
+puts [format "single_c = %.4f" [expr {sqrt($single) / $per_kelvin}]]
+puts [format "averaged_c = %.4f" [expr {sqrt($averaged) / $per_kelvin}]]

@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# Runs the whole channel at several temperatures or supplies, one ngspice run a point, and prints the figures
+# of one command bench: wide, zoom or supply. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require cistemp::post
+
+proc fail {message} {
+    puts stderr "sweep: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} { fail "$name is not set" }
+}
+set bench [lindex $argv 0]
+switch -- $bench {
+    wide   { set points [lmap t {-40 -20 0 25 50 85 105 125} {list $t $env(SIGNOFF_VDD) 0}] }
+    zoom   { set points [lmap t {25 30 35 40 45} {list $t $env(SIGNOFF_VDD) 1}] }
+    supply { set points {{27 1.6 0} {27 2.0 0} {125 1.6 0} {125 2.0 0}} }
+    default { fail "unknown bench '$bench': wide, zoom or supply" }
+}
+
+# RUNS
+proc run_point {index temperature vdd mode} {
+    global env root
+    set folder [file join $env(SIGNOFF_DIR) point$index]
+    file mkdir $folder
+    set deck [open [file join $folder deck.sp] w]
+    puts $deck "cistemp whole channel at $temperature C, $vdd V, mode $mode"
+    puts $deck ".include \"$env(SIGNOFF_HEADER)\""
+    puts $deck ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $deck ".temp $temperature"
+    puts $deck ".param vdd=$vdd mode=$mode site0=0 site1=0 hold=0"
+    puts $deck ".include \"[file join $root spice cistemp.spice]\""
+    puts $deck ".include \"[file join $root benches channel.inc]\""
+    puts $deck ".include \"[file join $root benches record.ctl]\""
+    puts $deck ".end"
+    close $deck
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    if {$status} { fail "ngspice failed at $temperature C, $vdd V (see $folder/run.log): $message" }
+    foreach pattern {{(?m)^Error\M.*$} {(?m)^.*measure.*failed.*$} {(?m)^.*simulation interrupted.*$} {(?m)^.*Timestep too small.*$}} {
+        if {[regexp $pattern $log line]} { fail "ngspice at $temperature C, $vdd V: $line (see $folder/run.log)" }
+    }
+    if {![file exists [file join $folder record.txt]]} { fail "no record at $temperature C, $vdd V" }
+    return [cistemp::post::read_record [file join $folder record.txt]]
+}
+
+set records {}
+set index 0
+foreach point $points {
+    lassign $point temperature vdd mode
+    lappend records [list $temperature $vdd $mode [run_point [incr index] $temperature $vdd $mode]]
+}
+
+# FIGURES
+if {[catch {
+    switch -- $bench {
+        wide - zoom {
+            set conversions [concat {*}[lmap record $records {lindex $record 3}]]
+            set averages [cistemp::post::rotations $conversions]
+            lassign [expr {$bench eq "wide" ? {0 85} : {25 45}}] low high
+            set worst [cistemp::post::trim_error $averages $low $high]
+            foreach average $averages {
+                set celsius [cistemp::post::temperature [dict get $average mode] [dict get $average reading]]
+                puts [format "raw_%s_c = %.4f" [string map {- m} [dict get $average temperature]] $celsius]
+            }
+            puts [format "trim_error_c = %.4f" [expr {abs($worst)}]]
+        }
+        supply {
+            set readings [dict create]
+            foreach record $records {
+                lassign $record temperature vdd mode conversions
+                set average [lindex [cistemp::post::rotations $conversions] 0]
+                dict set readings $temperature $vdd [cistemp::post::temperature $mode [dict get $average reading]]
+            }
+            set worst 0.0
+            dict for {temperature levels} $readings {
+                set shift [expr {[dict get $levels 2.0] - [dict get $levels 1.6]}]
+                puts [format "shift_%s_c = %.4f" $temperature $shift]
+                if {abs($shift) > $worst} { set worst [expr {abs($shift)}] }
+            }
+            puts [format "shift_c = %.4f" $worst]
+        }
+    }
+} message]} {
+    fail $message
+}
