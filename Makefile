@@ -8,10 +8,24 @@ SOURCES := $(wildcard xschem/src/*.net)
 SCHEMATICS := $(patsubst xschem/src/%.net,xschem/%.sch,$(SOURCES))
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch) $(SCHEMATICS))
 
-.PHONY: all netlists schematics check clean
+.PHONY: all build netlists schematics test check clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim
+CONFIGS := $(filter-out signoff/dev_% %.limits.toml,$(wildcard signoff/*.toml))
+
+# One DEM rotation of the whole channel at the typical corner, with its reading in C
+all: build
+	signoff sim signoff/cistemp.toml function --corner tt
+	@grep -h "^reading_c\|^error_pct" build/signoff/cistemp.sim.function/spec/function/tt/post.log
+
+build: netlists cosim
+
+test:
+	tclsh tests/run.tcl
+
+check: build test
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
 
 schematics: $(SCHEMATICS)
 

@@ -57,7 +57,7 @@ cadc_wire adc 0 50f
 rdc vg out 1e12 noisy=0
 
 * CHARGE FROZEN ON THE VIRTUAL GROUND, REFERRED TO THE INPUT
-* (C1 (vg - sense) + C2a (vg - out) + C2b (vg - g12) + COFF (vg - offd)) / C1, in units of Cu
+* (C1 (vg - sense) + C2a (vg - out) + C2b (vg - g12) + COFF (vg - offd) + CP vg) / C1, in units of Cu
 bfrozen frozen 0 v = (v(vg) - v(xdut.sense)) + (v(vg) - v(out)) / 48 + 3 * (v(vg) - v(xdut.xpga.g12)) / 48
-+ + 7 * (v(vg) - v(xdut.xpga.offd)) / 48
++ + 7 * (v(vg) - v(xdut.xpga.offd)) / 48 + 4 * v(vg) / 48
 rfrozen frozen 0 1meg noisy=0

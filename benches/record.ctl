@@ -2,7 +2,7 @@
 * 200 ns after SAMPLE falls, written as a conversion record (record.txt) for tcl/bin.
 .control
 save v(out) v(adc) v(sample) v(temperature) v(mode_s) v(vdd) i(vdd)
-tran 100n 206u
+tran 250n 206u
 let vsupply = abs(i(vdd))
 let celsius = v(temperature)[0]
 let last = length(v(vdd)) - 1

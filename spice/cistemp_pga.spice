@@ -2,7 +2,7 @@
 
 .subckt cistemp_pga VDD VSS VREF IB SENSE OUT RST OFF GAIN VG
 xota VDD VSS VREF VG OUT IB cistemp_fc
-xcap SENSE VG OUT G12 OFFD cistemp_pgacap
+xcap SENSE VG OUT G12 OFFD VSS cistemp_pgacap
 xsw VDD VSS VREF RST OFF GAIN VG OUT G12 OFFD cistemp_pgasw
 
 * WIRE ESTIMATES

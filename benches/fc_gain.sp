@@ -1,0 +1,151 @@
+cistemp_fc open-loop DC gain across the output span
+
+* SUPPLY AND BIAS
+* Each copy gets its 2 uA from a plain source, the bench's own stimulus. The copy at 0.79 V draws
+* through vmeasure, and idd_ua includes its bias current.
+vdd vdd 0 {vdd}
+vmeasure vdd vdd_mid 0
+
+* REFERENCE THROUGH 1 KOHM
+vref ref_source 0 0.35 ac 1
+xrref ref_source inp 0 sky130_fd_pr__res_high_po W=0.69 L=2.2 mult=1
+
+* ONE COPY PER OUTPUT LEVEL
+* Bench-only loop break: 1 GOhm and 1 F hold INN at DC so that OUT sits at its level, and ground
+* INN for AC, so v(out)/v(inp) is the open-loop gain. A unity buffer senses OUT, because even
+* 1 GOhm on OUT would take several dB off a boosted output resistance.
+ibias0 vdd ib0 2u
+eservo0 sensed0 0 out0 0 1
+vshift0 sensed0 shifted0 0.000
+rservo0 shifted0 inn0 1e9
+cservo0 inn0 0 1
+xcload0 out0 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut0 vdd 0 inp inn0 out0 ib0 cistemp_fc
+ibias1 vdd ib1 2u
+eservo1 sensed1 0 out1 0 1
+vshift1 sensed1 shifted1 0.088
+rservo1 shifted1 inn1 1e9
+cservo1 inn1 0 1
+xcload1 out1 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut1 vdd 0 inp inn1 out1 ib1 cistemp_fc
+ibias2 vdd ib2 2u
+eservo2 sensed2 0 out2 0 1
+vshift2 sensed2 shifted2 0.176
+rservo2 shifted2 inn2 1e9
+cservo2 inn2 0 1
+xcload2 out2 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut2 vdd 0 inp inn2 out2 ib2 cistemp_fc
+ibias3 vdd ib3 2u
+eservo3 sensed3 0 out3 0 1
+vshift3 sensed3 shifted3 0.264
+rservo3 shifted3 inn3 1e9
+cservo3 inn3 0 1
+xcload3 out3 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut3 vdd 0 inp inn3 out3 ib3 cistemp_fc
+ibias4 vdd ib4 2u
+eservo4 sensed4 0 out4 0 1
+vshift4 sensed4 shifted4 0.352
+rservo4 shifted4 inn4 1e9
+cservo4 inn4 0 1
+xcload4 out4 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut4 vdd 0 inp inn4 out4 ib4 cistemp_fc
+ibias5 vdd_mid ib5 2u
+eservo5 sensed5 0 out5 0 1
+vshift5 sensed5 shifted5 0.440
+rservo5 shifted5 inn5 1e9
+cservo5 inn5 0 1
+xcload5 out5 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut5 vdd_mid 0 inp inn5 out5 ib5 cistemp_fc
+ibias6 vdd ib6 2u
+eservo6 sensed6 0 out6 0 1
+vshift6 sensed6 shifted6 0.528
+rservo6 shifted6 inn6 1e9
+cservo6 inn6 0 1
+xcload6 out6 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut6 vdd 0 inp inn6 out6 ib6 cistemp_fc
+ibias7 vdd ib7 2u
+eservo7 sensed7 0 out7 0 1
+vshift7 sensed7 shifted7 0.616
+rservo7 shifted7 inn7 1e9
+cservo7 inn7 0 1
+xcload7 out7 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut7 vdd 0 inp inn7 out7 ib7 cistemp_fc
+ibias8 vdd ib8 2u
+eservo8 sensed8 0 out8 0 1
+vshift8 sensed8 shifted8 0.704
+rservo8 shifted8 inn8 1e9
+cservo8 inn8 0 1
+xcload8 out8 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut8 vdd 0 inp inn8 out8 ib8 cistemp_fc
+ibias9 vdd ib9 2u
+eservo9 sensed9 0 out9 0 1
+vshift9 sensed9 shifted9 0.792
+rservo9 shifted9 inn9 1e9
+cservo9 inn9 0 1
+xcload9 out9 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut9 vdd 0 inp inn9 out9 ib9 cistemp_fc
+ibias10 vdd ib10 2u
+eservo10 sensed10 0 out10 0 1
+vshift10 sensed10 shifted10 0.880
+rservo10 shifted10 inn10 1e9
+cservo10 inn10 0 1
+xcload10 out10 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
+xdut10 vdd 0 inp inn10 out10 ib10 cistemp_fc
+
+.control
+op
+let idd_ua = i(vmeasure) * 1e6
+let ib_headroom = vdd - v(ib5)
+print idd_ua ib_headroom
+
+ac lin 1 0.1 0.1
+let gains = vector(11)
+let outs = vector(11)
+let gains[0] = db(out0) - db(inp)
+let outs[0] = op1.v(out0)
+let gains[1] = db(out1) - db(inp)
+let outs[1] = op1.v(out1)
+let gains[2] = db(out2) - db(inp)
+let outs[2] = op1.v(out2)
+let gains[3] = db(out3) - db(inp)
+let outs[3] = op1.v(out3)
+let gains[4] = db(out4) - db(inp)
+let outs[4] = op1.v(out4)
+let gains[5] = db(out5) - db(inp)
+let outs[5] = op1.v(out5)
+let gains[6] = db(out6) - db(inp)
+let outs[6] = op1.v(out6)
+let gains[7] = db(out7) - db(inp)
+let outs[7] = op1.v(out7)
+let gains[8] = db(out8) - db(inp)
+let outs[8] = op1.v(out8)
+let gains[9] = db(out9) - db(inp)
+let outs[9] = op1.v(out9)
+let gains[10] = db(out10) - db(inp)
+let outs[10] = op1.v(out10)
+let a0_min_db = minimum(gains)
+let a0_lo_db = gains[0]
+let a0_hi_db = gains[10]
+let out_lo = outs[0]
+let out_hi = outs[10]
+print gains outs
+print a0_min_db a0_lo_db a0_hi_db out_lo out_hi
+
+* UNITY-GAIN FREQUENCY INTO 2.5 PF AT MID SPAN
+ac dec 20 1k 1g
+let gain_mid = db(out5) - db(inp)
+meas ac gbw_hz when gain_mid=0 fall=1
+let gbw_mhz = gbw_hz / 1e6
+print gbw_mhz
+
+* INPUT-REFERRED NOISE AT MID SPAN
+option sparse
+noise v(out5) vref dec 10 10 1meg
+echo $plots
+setplot previous
+let noise_1k_nv = inoise_spectrum[20] * 1e9
+let noise_100k_nv = inoise_spectrum[40] * 1e9
+print frequency[20] frequency[40]
+print noise_1k_nv noise_100k_nv
+.endc
+.end
