@@ -1,4 +1,5 @@
 * Whole channel with its bench: supply ramp from zero, reference and controls through 1 kOhm, ADC load on OUT.
+.include adc_load.inc
 * The including deck sets mode, site0, site1 and hold (0 or 1).
 
 .param vref_level=0.35
@@ -26,13 +27,7 @@ vhold hold_s 0 pwl(0 0 {t_ramp} {hold * vdd})
 rhold hold_s hold 1k
 
 * ADC LOAD
-* The ADC's own sampling gate, held by SAMPLE's falling edge, into 2 pF of MIM.
-xadc_buffer sample 0 0 vdd vdd sample_on sky130_fd_sc_hd__buf_2
-xadc_inverter sample_on 0 0 vdd vdd sample_off sky130_fd_sc_hd__inv_2
-xadc_n adc sample_on out 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadc_p adc sample_off out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xadc_cap adc 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-cadc_wire adc 0 50f
+xadc out sample vdd adc adc_load
 
 * TEMPERATURE MONITOR
 btemperature temperature 0 v=temper

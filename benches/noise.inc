@@ -1,9 +1,10 @@
 * Analog core held in one phase by static controls, for .noise. The including deck sets phase_b and mode.
+.include adc_load.inc
 * Phase A: every unit on the site, PGA in reset. Phase B: unit 0 alone, PGA amplifying.
 
 .param vref_level=0.35
 
-xdut vdd 0 vref en0 en1 en2 en3 en4 en5 en6 en7 sel0 sel1 sel2 sel3 rst off gain out vg e0 e1 e2 e3 cistemp_core
+xdut vdd 0 vref en0 en1 en2 en3 en4 en5 en6 en7 sel0 sel1 sel2 sel3 rst off gain out vg vg vbp vbp e0 e1 e2 e3 cistemp_core
 xsite0 e0 0 cistemp_site
 xsite1 e1 0 cistemp_site
 xsite2 e2 0 cistemp_site
@@ -44,17 +45,12 @@ rgain gain_s gain 1k
 
 * ADC LOAD, SAMPLING
 vsample sample 0 {vdd}
-xadc_buffer sample 0 0 vdd vdd sample_on sky130_fd_sc_hd__buf_2
-xadc_inverter sample_on 0 0 vdd vdd sample_off sky130_fd_sc_hd__inv_2
-xadc_n adc sample_on out 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadc_p adc sample_off out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xadc_cap adc 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-cadc_wire adc 0 50f
+xadc out sample vdd adc adc_load
 
 * DC PATH FOR THE VIRTUAL GROUND
 * In phase B the virtual ground has no DC path. This bench-only resistor sets the operating point
-* and adds no noise; above 1 Hz its admittance is a thousandth of the caps'.
-rdc vg out 1e12 noisy=0
+* and adds no noise. Above 100 Hz its admittance is under a hundredth of the caps..
+rdc vg out 1e9 noisy=0
 
 * CHARGE FROZEN ON THE VIRTUAL GROUND, REFERRED TO THE INPUT
 * (C1 (vg - sense) + C2a (vg - out) + C2b (vg - g12) + COFF (vg - offd) + CP vg) / C1, in units of Cu

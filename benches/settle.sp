@@ -6,6 +6,9 @@ cistemp PGA settling at the ADC's hold instants, gain 12 from the pnp and gain 4
 * The second A and B are read at their hold instants and again after 40 us phases, and the difference
 * of the two readings is the settling error.
 
+.include ../spice/cistemp_core.spice
+.include adc_load.inc
+
 .param ta=10u tb=10u t_edge=5n
 .param r_emitter=20k v_emitter=0.8 v_step=57.1m
 
@@ -35,7 +38,7 @@ von on_s 0 {vdd}
 ron on_s on 1k
 
 * GAIN 12 FROM THE PNP
-xwide vdd 0 vref on all all all all all all all on 0 0 0 rst 0 0 out12 vg12 e12 e12_1 e12_2 e12_3 cistemp_core
+xwide vdd 0 vref on all all all all all all all on 0 0 0 rst 0 0 out12 vg12 vg12 vbp12 vbp12 e12 e12_1 e12_2 e12_3 cistemp_core
 xsite12 e12 0 cistemp_site
 xsite12_1 e12_1 0 cistemp_site
 xsite12_2 e12_2 0 cistemp_site
@@ -46,20 +49,14 @@ xsite12_3 e12_3 0 cistemp_site
 vstep step 0 pwl(0 {v_emitter} {ta} {v_emitter} {ta + 0.2u} {v_emitter - v_step} {ta + tb} {v_emitter - v_step}
 + {ta + tb + 0.2u} {v_emitter} {2 * ta + tb} {v_emitter} {2 * ta + tb + 0.2u} {v_emitter - v_step})
 rstep step e48 {r_emitter}
-xzoom vdd 0 vref 0 0 0 0 0 0 0 0 on 0 0 0 rst off on out48 vg48 e48 e48_1 e48_2 e48_3 cistemp_core
+xzoom vdd 0 vref 0 0 0 0 0 0 0 0 on 0 0 0 rst off on out48 vg48 vg48 vbp48 vbp48 e48 e48_1 e48_2 e48_3 cistemp_core
 xsite48_1 e48_1 0 cistemp_site
 xsite48_2 e48_2 0 cistemp_site
 xsite48_3 e48_3 0 cistemp_site
 
 * ADC LOADS
-xadc_buffer sample 0 0 vdd vdd sample_on sky130_fd_sc_hd__buf_2
-xadc_inverter sample_on 0 0 vdd vdd sample_off sky130_fd_sc_hd__inv_2
-xadc12_n adc12 sample_on out12 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadc12_p adc12 sample_off out12 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xadc12_cap adc12 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xadc48_n adc48 sample_on out48 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadc48_p adc48 sample_off out48 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xadc48_cap adc48 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadc12 out12 sample vdd adc12 adc_load
+xadc48 out48 sample vdd adc48 adc_load
 
 .control
 save v(adc12) v(adc48) v(out12) v(out48)

@@ -4,7 +4,7 @@
 .param t_start=1u t_ramp=5u t_stop=60u
 .csparam t_start={t_start} t_ramp={t_ramp} t_stop={t_stop}
 
-xbias vdd_bias 0 vref vbp vbc ibp cistemp_bias
+xbias vdd_bias 0 vref vbp vbc ibp vbp cistemp_bias
 vbias_supply vdd vdd_bias 0
 
 * SUPPLY AND REFERENCE

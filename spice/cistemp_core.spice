@@ -3,11 +3,11 @@
 .include cistemp_bias.spice
 .include cistemp_pga.spice
 
-.subckt cistemp_core VDD VSS VREF EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 SEL0 SEL1 SEL2 SEL3 RST OFF GAIN OUT VG E0 E1 E2 E3
-xbias VDD VSS VREF VBP VBC IBP cistemp_bias
+.subckt cistemp_core VDD VSS VREF EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 SEL0 SEL1 SEL2 SEL3 RST OFF GAIN OUT VG INN VBP DRIVE E0 E1 E2 E3
+xbias VDD VSS VREF VBP VBC IBP DRIVE cistemp_bias
 xdem VDD VSS VBP VBC EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 FORCE cistemp_dem
 xmux VDD VSS SEL0 SEL1 SEL2 SEL3 FORCE SENSE E0 E1 E2 E3 cistemp_mux
-xpga VDD VSS VREF IBP SENSE OUT RST OFF GAIN VG cistemp_pga
+xpga VDD VSS VREF IBP SENSE OUT RST OFF GAIN VG INN cistemp_pga
 
 * WIRE ESTIMATES
 * Force and sense lines run about 500 um to the farthest site, each in metal 2 beside its twin.

@@ -1,0 +1,184 @@
+cistemp loop gains: the V-to-I bias loop, the PGA loop in reset, gain 12 and gain 48 with the ADC gate open and closed, and the cascode boosters
+
+.include ../spice/cistemp_core.spice
+.include adc_load.inc
+
+* ONE CHANNEL WITH ITS PGA LOOP OPEN
+* The PGA loop is opened at the OTA input: 1 GH from the virtual ground to INN and 1 F from the stimulus,
+* so its loop gain is -v(vg)/v(inn). In the amplifying copies a bench-only 1 GOhm from a shifted copy of OUT
+* gives the virtual ground its DC level and puts OUT at VREF + 0.6 V, mid-span. Every copy has its pnp
+* sites, sense switch, DEM units, COFF drive and ADC gate. The bias amplifier output DRIVE and the unit
+* gate line VBP are ports, joined outside by the bias loop's probes or by a wire.
+.subckt channel_loop vdd vref stim vbp drive params: reset=1 gain=0 adc=1
+xcore vdd 0 vref on enb enb enb enb enb enb enb on 0 0 0 rst 0 gain out vg inn vbp drive e0 e1 e2 e3 cistemp_core
+xsite0 e0 0 cistemp_site
+xsite1 e1 0 cistemp_site
+xsite2 e2 0 cistemp_site
+xsite3 e3 0 cistemp_site
+von on 0 {vdd}
+venb enb 0 {vdd * reset}
+vrst rst 0 {vdd * reset}
+vgain gain 0 {vdd * gain}
+lbreak vg inn 1e9
+cbreak inn stim 1
+eservo sensed 0 out 0 1
+vshift sensed shifted {0.6 * (1 - reset)}
+rservo shifted vg 1e9 noisy=0
+
+* ADC gate and capacitor
+vsample sample 0 {vdd * adc}
+xadc out sample vdd adc_node adc_load
+.ends channel_loop
+
+* SUPPLY, REFERENCE AND STIMULI
+vdd vdd 0 {vdd}
+vref_source vref_s 0 0.35
+rvref vref_s vref 1k
+vstim stim 0 dc 0 ac 1
+
+* PGA LOOP COPIES
+* reset_adc also carries the bias loop's probes: a series voltage source and a shunt current source at VBP.
+xreset_adc vdd vref stim vbp_bias drive_bias channel_loop reset=1 gain=0 adc=1
+vprobe vbp_bias drive_bias dc 0 ac 0
+iprobe 0 vbp_bias dc 0 ac 0
+xreset_open vdd vref stim vbp_reset_open vbp_reset_open channel_loop reset=1 gain=0 adc=0
+xg12_adc vdd vref stim vbp_g12_adc vbp_g12_adc channel_loop reset=0 gain=0 adc=1
+xg12_open vdd vref stim vbp_g12_open vbp_g12_open channel_loop reset=0 gain=0 adc=0
+xg48_adc vdd vref stim vbp_g48_adc vbp_g48_adc channel_loop reset=0 gain=1 adc=1
+xg48_open vdd vref stim vbp_g48_open vbp_g48_open channel_loop reset=0 gain=1 adc=0
+
+* BOOSTER LOOPS
+* The OTA's probe view brings each booster's input gate out beside its driver. Each booster loop is opened
+* there in a gain-12 copy with the ADC gate open, the main loop closed. The sense path (33 kOhm), COFF drive
+* (190 kOhm) and bias current (2 uA) are bench stand-ins here, because only the OTA's inner loops are judged.
+vemitter emitter_source 0 0.65
+vref_boost ref_boost 0 0.35
+ibias_boost_n vdd ib_boost_n 2u
+xdut_boost_n vdd 0 ref_boost vg_boost_n out_boost_n ib_boost_n frg_boost_n pr_boost_n fr_boost_n pr_boost_n cistemp_fc_probe
+xc1_boost_n emitter_boost_n vg_boost_n sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=48
+xrsense_boost_n emitter_source emitter_boost_n 0 sky130_fd_pr__res_high_po W=0.69 L=70 mult=1
+xcoff_boost_n vg_boost_n offset_boost_n sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=7
+xroff_boost_n offset_boost_n 0 0 sky130_fd_pr__res_high_po W=0.69 L=403 mult=1
+xc2_boost_n vg_boost_n out_boost_n sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
+xcvg_boost_n vg_boost_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
+eservo_boost_n sensed_boost_n 0 out_boost_n 0 1
+vshift_boost_n sensed_boost_n shifted_boost_n 0.6
+rservo_boost_n shifted_boost_n vg_boost_n 1e9 noisy=0
+xcwire_boost_n out_boost_n 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+ibias_boost_p vdd ib_boost_p 2u
+xdut_boost_p vdd 0 ref_boost vg_boost_p out_boost_p ib_boost_p fr_boost_p prg_boost_p fr_boost_p pr_boost_p cistemp_fc_probe
+xc1_boost_p emitter_boost_p vg_boost_p sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=48
+xrsense_boost_p emitter_source emitter_boost_p 0 sky130_fd_pr__res_high_po W=0.69 L=70 mult=1
+xcoff_boost_p vg_boost_p offset_boost_p sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=7
+xroff_boost_p offset_boost_p 0 0 sky130_fd_pr__res_high_po W=0.69 L=403 mult=1
+xc2_boost_p vg_boost_p out_boost_p sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
+xcvg_boost_p vg_boost_p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
+eservo_boost_p sensed_boost_p 0 out_boost_p 0 1
+vshift_boost_p sensed_boost_p shifted_boost_p 0.6
+rservo_boost_p shifted_boost_p vg_boost_p 1e9 noisy=0
+xcwire_boost_p out_boost_p 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+lbreak_boost_n fr_boost_n frg_boost_n 1e9
+cbreak_boost_n frg_boost_n stim 1
+lbreak_boost_p pr_boost_p prg_boost_p 1e9
+cbreak_boost_p prg_boost_p stim 1
+
+.control
+op
+
+* PGA AND BOOSTER LOOPS
+ac dec 20 10 1g
+let loop_reset_adc = -v(xreset_adc.vg)/v(xreset_adc.inn)
+let mag_reset_adc = mag(loop_reset_adc)
+let phase_reset_adc = cph(loop_reset_adc) * 180 / pi
+meas ac ugf_reset_adc when mag_reset_adc=1 fall=1
+meas ac phase_at_reset_adc find phase_reset_adc when mag_reset_adc=1 fall=1
+let pm_reset_adc = 180 + phase_at_reset_adc
+
+let loop_reset_open = -v(xreset_open.vg)/v(xreset_open.inn)
+let mag_reset_open = mag(loop_reset_open)
+let phase_reset_open = cph(loop_reset_open) * 180 / pi
+meas ac ugf_reset_open when mag_reset_open=1 fall=1
+meas ac phase_at_reset_open find phase_reset_open when mag_reset_open=1 fall=1
+let pm_reset_open = 180 + phase_at_reset_open
+
+let loop_g12_adc = -v(xg12_adc.vg)/v(xg12_adc.inn)
+let mag_g12_adc = mag(loop_g12_adc)
+let phase_g12_adc = cph(loop_g12_adc) * 180 / pi
+meas ac ugf_g12_adc when mag_g12_adc=1 fall=1
+meas ac phase_at_g12_adc find phase_g12_adc when mag_g12_adc=1 fall=1
+let pm_g12_adc = 180 + phase_at_g12_adc
+
+let loop_g12_open = -v(xg12_open.vg)/v(xg12_open.inn)
+let mag_g12_open = mag(loop_g12_open)
+let phase_g12_open = cph(loop_g12_open) * 180 / pi
+meas ac ugf_g12_open when mag_g12_open=1 fall=1
+meas ac phase_at_g12_open find phase_g12_open when mag_g12_open=1 fall=1
+let pm_g12_open = 180 + phase_at_g12_open
+
+let loop_g48_adc = -v(xg48_adc.vg)/v(xg48_adc.inn)
+let mag_g48_adc = mag(loop_g48_adc)
+let phase_g48_adc = cph(loop_g48_adc) * 180 / pi
+meas ac ugf_g48_adc when mag_g48_adc=1 fall=1
+meas ac phase_at_g48_adc find phase_g48_adc when mag_g48_adc=1 fall=1
+let pm_g48_adc = 180 + phase_at_g48_adc
+
+let loop_g48_open = -v(xg48_open.vg)/v(xg48_open.inn)
+let mag_g48_open = mag(loop_g48_open)
+let phase_g48_open = cph(loop_g48_open) * 180 / pi
+meas ac ugf_g48_open when mag_g48_open=1 fall=1
+meas ac phase_at_g48_open find phase_g48_open when mag_g48_open=1 fall=1
+let pm_g48_open = 180 + phase_at_g48_open
+
+let loop_boost_n = -v(fr_boost_n)/v(frg_boost_n)
+let mag_boost_n = mag(loop_boost_n)
+let phase_boost_n = cph(loop_boost_n) * 180 / pi
+meas ac ugf_boost_n when mag_boost_n=1 fall=1
+meas ac phase_at_boost_n find phase_boost_n when mag_boost_n=1 fall=1
+let pm_boost_n = 180 + phase_at_boost_n
+
+let loop_boost_p = -v(pr_boost_p)/v(prg_boost_p)
+let mag_boost_p = mag(loop_boost_p)
+let phase_boost_p = cph(loop_boost_p) * 180 / pi
+meas ac ugf_boost_p when mag_boost_p=1 fall=1
+meas ac phase_at_boost_p find phase_boost_p when mag_boost_p=1 fall=1
+let pm_boost_p = 180 + phase_at_boost_p
+
+set pga_run = $curplot
+
+* BIAS LOOP
+* Voltage and current injection at VBP, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
+alter vstim acmag = 0
+alter vprobe acmag = 1
+ac dec 20 1 1g
+let tv = -v(drive_bias)/v(vbp_bias)
+set voltage_run = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 20 1 1g
+let ia = i(vprobe)
+let ti = ia/(1 - ia)
+let tv = {$voltage_run}.tv
+let loop_bias = (tv*ti - 1)/(tv + ti + 2)
+let mag_bias = mag(loop_bias)
+let phase_bias = cph(loop_bias) * 180 / pi
+meas ac ugf_bias when mag_bias=1 fall=1
+meas ac phase_at_bias find phase_bias when mag_bias=1 fall=1
+
+* FIGURES
+let pm_reset_adc_deg = {$pga_run}.pm_reset_adc
+let pm_reset_open_deg = {$pga_run}.pm_reset_open
+let pm_g12_adc_deg = {$pga_run}.pm_g12_adc
+let pm_g12_open_deg = {$pga_run}.pm_g12_open
+let pm_g48_adc_deg = {$pga_run}.pm_g48_adc
+let pm_g48_open_deg = {$pga_run}.pm_g48_open
+let pm_boost_n_deg = {$pga_run}.pm_boost_n
+let pm_boost_p_deg = {$pga_run}.pm_boost_p
+let bias_pm_deg = 180 + phase_at_bias
+let bias_ugf_khz = ugf_bias / 1e3
+let pga_pm_deg = min(pm_reset_adc_deg, min(pm_reset_open_deg, min(pm_g12_adc_deg, min(pm_g12_open_deg, min(pm_g48_adc_deg, min(pm_g48_open_deg, min(pm_boost_n_deg, pm_boost_p_deg)))))))
+let ugf_g12_open_mhz = {$pga_run}.ugf_g12_open / 1e6
+let ugf_g48_adc_mhz = {$pga_run}.ugf_g48_adc / 1e6
+print pm_reset_adc_deg pm_reset_open_deg pm_g12_adc_deg pm_g12_open_deg pm_g48_adc_deg pm_g48_open_deg pm_boost_n_deg pm_boost_p_deg
+print ugf_g12_open_mhz ugf_g48_adc_mhz bias_ugf_khz bias_pm_deg pga_pm_deg
+.endc
+.end
