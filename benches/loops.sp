@@ -86,62 +86,87 @@ cbreak_boost_p prg_boost_p stim 1
 op
 
 * PGA AND BOOSTER LOOPS
+* Margins use the wrapped phase at the first crossing, taken into (-180, 180], so an unstable loop reads negative.
 ac dec 20 10 1g
 let loop_reset_adc = -v(xreset_adc.vg)/v(xreset_adc.inn)
 let mag_reset_adc = mag(loop_reset_adc)
-let phase_reset_adc = cph(loop_reset_adc) * 180 / pi
+let phase_reset_adc = ph(loop_reset_adc) * 180 / pi
 meas ac ugf_reset_adc when mag_reset_adc=1 fall=1
 meas ac phase_at_reset_adc find phase_reset_adc when mag_reset_adc=1 fall=1
 let pm_reset_adc = 180 + phase_at_reset_adc
+if pm_reset_adc > 180
+  let pm_reset_adc = pm_reset_adc - 360
+end
 
 let loop_reset_open = -v(xreset_open.vg)/v(xreset_open.inn)
 let mag_reset_open = mag(loop_reset_open)
-let phase_reset_open = cph(loop_reset_open) * 180 / pi
+let phase_reset_open = ph(loop_reset_open) * 180 / pi
 meas ac ugf_reset_open when mag_reset_open=1 fall=1
 meas ac phase_at_reset_open find phase_reset_open when mag_reset_open=1 fall=1
 let pm_reset_open = 180 + phase_at_reset_open
+if pm_reset_open > 180
+  let pm_reset_open = pm_reset_open - 360
+end
 
 let loop_g12_adc = -v(xg12_adc.vg)/v(xg12_adc.inn)
 let mag_g12_adc = mag(loop_g12_adc)
-let phase_g12_adc = cph(loop_g12_adc) * 180 / pi
+let phase_g12_adc = ph(loop_g12_adc) * 180 / pi
 meas ac ugf_g12_adc when mag_g12_adc=1 fall=1
 meas ac phase_at_g12_adc find phase_g12_adc when mag_g12_adc=1 fall=1
 let pm_g12_adc = 180 + phase_at_g12_adc
+if pm_g12_adc > 180
+  let pm_g12_adc = pm_g12_adc - 360
+end
 
 let loop_g12_open = -v(xg12_open.vg)/v(xg12_open.inn)
 let mag_g12_open = mag(loop_g12_open)
-let phase_g12_open = cph(loop_g12_open) * 180 / pi
+let phase_g12_open = ph(loop_g12_open) * 180 / pi
 meas ac ugf_g12_open when mag_g12_open=1 fall=1
 meas ac phase_at_g12_open find phase_g12_open when mag_g12_open=1 fall=1
 let pm_g12_open = 180 + phase_at_g12_open
+if pm_g12_open > 180
+  let pm_g12_open = pm_g12_open - 360
+end
 
 let loop_g48_adc = -v(xg48_adc.vg)/v(xg48_adc.inn)
 let mag_g48_adc = mag(loop_g48_adc)
-let phase_g48_adc = cph(loop_g48_adc) * 180 / pi
+let phase_g48_adc = ph(loop_g48_adc) * 180 / pi
 meas ac ugf_g48_adc when mag_g48_adc=1 fall=1
 meas ac phase_at_g48_adc find phase_g48_adc when mag_g48_adc=1 fall=1
 let pm_g48_adc = 180 + phase_at_g48_adc
+if pm_g48_adc > 180
+  let pm_g48_adc = pm_g48_adc - 360
+end
 
 let loop_g48_open = -v(xg48_open.vg)/v(xg48_open.inn)
 let mag_g48_open = mag(loop_g48_open)
-let phase_g48_open = cph(loop_g48_open) * 180 / pi
+let phase_g48_open = ph(loop_g48_open) * 180 / pi
 meas ac ugf_g48_open when mag_g48_open=1 fall=1
 meas ac phase_at_g48_open find phase_g48_open when mag_g48_open=1 fall=1
 let pm_g48_open = 180 + phase_at_g48_open
+if pm_g48_open > 180
+  let pm_g48_open = pm_g48_open - 360
+end
 
 let loop_boost_n = -v(fr_boost_n)/v(frg_boost_n)
 let mag_boost_n = mag(loop_boost_n)
-let phase_boost_n = cph(loop_boost_n) * 180 / pi
+let phase_boost_n = ph(loop_boost_n) * 180 / pi
 meas ac ugf_boost_n when mag_boost_n=1 fall=1
 meas ac phase_at_boost_n find phase_boost_n when mag_boost_n=1 fall=1
 let pm_boost_n = 180 + phase_at_boost_n
+if pm_boost_n > 180
+  let pm_boost_n = pm_boost_n - 360
+end
 
 let loop_boost_p = -v(pr_boost_p)/v(prg_boost_p)
 let mag_boost_p = mag(loop_boost_p)
-let phase_boost_p = cph(loop_boost_p) * 180 / pi
+let phase_boost_p = ph(loop_boost_p) * 180 / pi
 meas ac ugf_boost_p when mag_boost_p=1 fall=1
 meas ac phase_at_boost_p find phase_boost_p when mag_boost_p=1 fall=1
 let pm_boost_p = 180 + phase_at_boost_p
+if pm_boost_p > 180
+  let pm_boost_p = pm_boost_p - 360
+end
 
 set pga_run = $curplot
 
@@ -160,7 +185,7 @@ let ti = ia/(1 - ia)
 let tv = {$voltage_run}.tv
 let loop_bias = (tv*ti - 1)/(tv + ti + 2)
 let mag_bias = mag(loop_bias)
-let phase_bias = cph(loop_bias) * 180 / pi
+let phase_bias = ph(loop_bias) * 180 / pi
 meas ac ugf_bias when mag_bias=1 fall=1
 meas ac phase_at_bias find phase_bias when mag_bias=1 fall=1
 
@@ -174,6 +199,9 @@ let pm_g48_open_deg = {$pga_run}.pm_g48_open
 let pm_boost_n_deg = {$pga_run}.pm_boost_n
 let pm_boost_p_deg = {$pga_run}.pm_boost_p
 let bias_pm_deg = 180 + phase_at_bias
+if bias_pm_deg > 180
+  let bias_pm_deg = bias_pm_deg - 360
+end
 let bias_ugf_khz = ugf_bias / 1e3
 let pga_pm_deg = min(pm_reset_adc_deg, min(pm_reset_open_deg, min(pm_g12_adc_deg, min(pm_g12_open_deg, min(pm_g48_adc_deg, min(pm_g48_open_deg, min(pm_boost_n_deg, pm_boost_p_deg)))))))
 let ugf_g12_open_mhz = {$pga_run}.ugf_g12_open / 1e6

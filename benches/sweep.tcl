@@ -22,6 +22,25 @@ switch -- $bench {
     default { fail "unknown bench '$bench': wide, zoom or supply" }
 }
 
+# DECKS
+# Project files are written into each deck with their own includes, and $ROOT becomes the project's root,
+# as signoff does for a plain deck. The sequencer's library is named through $ROOT.
+proc inline {path} {
+    global root
+    set file [open $path]
+    set text [string map [list {$ROOT} $root] [read $file]]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend lines [inline [file join [file dirname $path] $name]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
 # RUNS
 proc run_point {index temperature vdd mode} {
     global env root
@@ -33,9 +52,9 @@ proc run_point {index temperature vdd mode} {
     puts $deck ".include \"$env(SIGNOFF_NETLIST)\""
     puts $deck ".temp $temperature"
     puts $deck ".param vdd=$vdd mode=$mode site0=0 site1=0 hold=0"
-    puts $deck ".include \"[file join $root spice cistemp.spice]\""
-    puts $deck ".include \"[file join $root benches channel.inc]\""
-    puts $deck ".include \"[file join $root benches record.ctl]\""
+    foreach part {spice/cistemp.spice benches/channel.inc benches/record.ctl} {
+        puts $deck [inline [file join $root $part]]
+    }
     puts $deck ".end"
     close $deck
     set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review (R1 to R10) changed the architecture. The second (S1 to S3) came after the first cut was planned and was taken into it. Each row names the failing case, how serious it was, what was done, and the test or run that covers it now. Rows whose test is not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An OTA gain of 70 dB leaves a gain error of 4.7e-3, a reading 1.9 C low at 125 C, and a supply-dependent gain moves the reading more than 0.2 C between 1.6 and 2.0 V.
+     - blocks the supply and wide rows
+     - Gain-boosted single-stage folded cascode, load-compensated, aimed at 96 dB over the output span at every corner and supply.
+     - Row ota_gain (benches/fc_gain.sp at 1.6 and 2.0 V, every corner); rows supply_shift and wide_trim_error.
+   * - R2
+     - At ss, 1.6 V and -40 C the emitter sits at 0.85 V and regular-Vt gates do not conduct, so C1 never sees the step.
+     - blocks accuracy at ss
+     - lvt transmission gates, the pfet's well on the line side, sized for 30 kOhm and 0.1 V.
+     - Rows mux_sense_ron, mux_force_drop and mux_leakage (benches/mux_switch.sp); settle and wide at ss.
+   * - R3
+     - SAMPLE fell on the edge that opens the reset, so clock skew of 0.1 ns cost degrees.
+     - blocks every accuracy row
+     - SAMPLE falls at the end of cycles 17 and 38, and no analog control moves in the cycle after.
+     - Row sequencer_cosim (benches/seq_cosim.sp checks cycles 18 and 39); every whole-channel run holds OUT with a kit gate clocked by SAMPLE.
+   * - R4
+     - A small pnp (W0p68L0p68) leaves 1.75 C after trim, and the untrimmed output reads 1 to 2 % high.
+     - blocks wide_trim_error
+     - Four pnp_05v5_W3p40L3p40 in parallel per site; function rows at 2 % (tt) and 3 % (every corner).
+     - Rows function_tt, function_corners and wide_trim_error.
+   * - R5
+     - pfet_01v8 input pairs at VREF have 0.03 V of tail headroom at ss, 1.6 V, -40 C.
+     - blocks settling
+     - pfet_01v8_lvt input pairs in both OTAs and VREF at 0.35 V.
+     - Rows bias_loop_margin, pga_loop_margin, settling and ota_gain at ss_cold.
+   * - R6
+     - COFF's charge arrives before C1's, so the zoomed output clips in every phase B; a gain-48 settle from the cold pnp reads a clipped output.
+     - blocks settling at gain 48
+     - COFF driven through 190 kOhm (0.67 us); gain 48 settled from a 57.1 mV step through r_e at 1 uA.
+     - Row settling (benches/settle.sp prints out48_min_v, the lowest zoomed OUT in phase B).
+   * - R7
+     - The bias had 50 us to start but each run gave it 20 us; a DC start can land on zero current.
+     - blocks accuracy rows if runs start from a ramp
+     - Start-up branch on node K that conducts at zero current; every whole-channel run starts from a supply ramp with a 40 us lead-in.
+     - Row startup at every corner (benches/startup.sp); the function bench prints each conversion's reading.
+   * - R8
+     - The noise table left out the pnp's and the OTA's flicker and divided all noise by the root of 8.
+     - blocks noise_averaged
+     - Cu 500 fF (C1 24 pF), flicker through the CDS transfer, only white noise falls with the rotation.
+     - Rows noise_single and noise_averaged (benches/noise.tcl weights each spectrum by the CDS and rotation transfers).
+   * - R9
+     - A reviewer read the 30 spread samples as running one after another.
+     - none
+     - None needed; signoff runs each sample as its own run.
+     - The CI run time recorded in README.
+   * - R10
+     - kT/C1 printed as 0.34 nV^2.
+     - cosmetic
+     - Written as 2.3e-10 V^2 (15.1 uV rms) at 24 pF.
+     - benches/noise.tcl works in V^2 throughout.
+   * - S1
+     - With one pointer for all sites and modes, scanning four sites gives each site the same two units, so averaging eight readings of one site never removes the unit mismatch.
+     - blocks the accuracy of scanned or mode-switched use
+     - One 3-bit pointer for each site and mode, advanced only by that combination's conversions.
+     - rtl/cistemp_seq.sv; benches/seq_cosim.sp checks the pointer step between two conversions. The check with interleaved sites and modes belongs to the sequencer's self-checking bench, which is not built yet (pending).
+   * - S2
+     - The ADC capacitor was connected for 500 ns only, and charge sharing left about 0.15 V of error at the hold.
+     - blocks settling and every accuracy row
+     - SAMPLE is high from the start of each phase (cycles 0 to 17 and 20 to 38) and still falls at the end of cycles 17 and 38.
+     - Row settling with the ADC gate driven as the sequencer drives it; every whole-channel run.
+   * - S3
+     - A PGA loop bench with C1 and COFF grounded reports nearly 90 degrees while the real loop, with the ADC gate open, crosses near 20 MHz.
+     - blocks pga_loop_margin
+     - Four Cu from the virtual ground to VSS hold the high-frequency feedback factor near one half.
+     - Row pga_loop_margin (benches/loops.sp with the transistor sense path, pnp, COFF drive and the ADC gate open and closed).

@@ -12,3 +12,7 @@ We tried two changes:
 - Capacitors of 200 fF on BN and 100 fF on BP. They bring the boosters' own margin to 61 to 78 degrees and remove the resonance near 20 MHz, and they are kept. The boosters' unity-gain frequencies (3 to 8 MHz) are then below the main loop's crossing with the gate open, so a slow doublet may show in settling.
 
 The OTA can't hold 60 degrees with a 0.3 pF load and a feedback factor near 1 while it also gives 8 MHz into 2.5 pF within 40 uA, because its non-dominant poles sit at 15 to 30 MHz. The fix belongs in the PGA. Either a fixed load of about 2 pF stays on OUT, or the virtual ground gets capacitance to ground (for example C1's bottom plate) so that the feedback factor stays small at high frequency. Either one should be checked with benches/fc_loop.sp once the PGA's switch sizes are known.
+
+## Fix in the PGA
+
+The virtual ground now carries four Cu (2 pF) to VSS in cistemp_pgacap, so the feedback factor through C2 stays near one half at high frequency. benches/loops.sp measures the loop with the transistor sense path, the pnp site, the COFF drive and the ADC gate open and closed. At tt the worst PGA margin is the gain-12 copy with the gate open, 93 degrees, and the pfet booster's own loop, 62 degrees.
