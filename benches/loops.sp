@@ -5,7 +5,7 @@ cistemp loop gains: the V-to-I bias loop, the PGA loop in reset, gain 12 and gai
 
 * ONE CHANNEL WITH ITS PGA LOOP OPEN
 * The PGA loop is opened at the OTA input: 1 GH from the virtual ground to INN and 1 F from the stimulus,
-* so its loop gain is -v(vg)/v(inn). In the amplifying copies a bench-only 1 GOhm from a shifted copy of OUT
+* so its loop gain is -v(vg)/v(inn). In the amplifying copies a bench-only 10 MOhm from a shifted copy of OUT
 * gives the virtual ground its DC level and puts OUT at VREF + 0.6 V, mid-span. Every copy has its pnp
 * sites, sense switch, DEM units, COFF drive and ADC gate. The bias amplifier output DRIVE and the unit
 * gate line VBP are ports, joined outside by the bias loop's probes or by a wire.
@@ -23,7 +23,7 @@ lbreak vg inn 1e9
 cbreak inn stim 1
 eservo sensed 0 out 0 1
 vshift sensed shifted {0.6 * (1 - reset)}
-rservo shifted vg 1e9 noisy=0
+rservo shifted vg 1e7 noisy=0
 
 * ADC gate and capacitor
 vsample sample 0 {vdd * adc}
@@ -63,7 +63,7 @@ xc2_boost_n vg_boost_n out_boost_n sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcvg_boost_n vg_boost_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 eservo_boost_n sensed_boost_n 0 out_boost_n 0 1
 vshift_boost_n sensed_boost_n shifted_boost_n 0.6
-rservo_boost_n shifted_boost_n vg_boost_n 1e9 noisy=0
+rservo_boost_n shifted_boost_n vg_boost_n 1e7 noisy=0
 xcwire_boost_n out_boost_n 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
 ibias_boost_p vdd ib_boost_p 2u
 xdut_boost_p vdd 0 ref_boost vg_boost_p out_boost_p ib_boost_p fr_boost_p prg_boost_p fr_boost_p pr_boost_p cistemp_fc_probe
@@ -75,7 +75,7 @@ xc2_boost_p vg_boost_p out_boost_p sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcvg_boost_p vg_boost_p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 eservo_boost_p sensed_boost_p 0 out_boost_p 0 1
 vshift_boost_p sensed_boost_p shifted_boost_p 0.6
-rservo_boost_p shifted_boost_p vg_boost_p 1e9 noisy=0
+rservo_boost_p shifted_boost_p vg_boost_p 1e7 noisy=0
 xcwire_boost_p out_boost_p 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
 lbreak_boost_n fr_boost_n frg_boost_n 1e9
 cbreak_boost_n frg_boost_n stim 1

@@ -49,8 +49,9 @@ xadc out sample vdd adc adc_load
 
 * DC PATH FOR THE VIRTUAL GROUND
 * In phase B the virtual ground has no DC path. This bench-only resistor sets the operating point
-* and adds no noise. Above 100 Hz its admittance is under a hundredth of the caps..
-rdc vg out 1e9 noisy=0
+* and adds no noise. It is 100 MOhm, so that junction leakage at 125 C (about 1 nA) moves OUT by 0.1 V at most, and it shapes
+* the loop only below 1 kHz, where the CDS transfer is under 1e-3.
+rdc vg out 1e8 noisy=0
 
 * CHARGE FROZEN ON THE VIRTUAL GROUND, REFERRED TO THE INPUT
 * (C1 (vg - sense) + C2a (vg - out) + C2b (vg - g12) + COFF (vg - offd) + CP vg) / C1, in units of Cu
