@@ -9,15 +9,9 @@
 # ngspice's devices are silent in transient, so this is an estimate from small-signal spectra.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches deck.tcl]
 
-proc fail {message} {
-    puts stderr "noise: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
+require_environment
 
 set gain 12.0
 set cds_spacing 10.5e-6   ;# hold A to hold B
@@ -26,27 +20,13 @@ set per_kelvin [expr {1.380649e-23 / 1.602176634e-19 * log(8)}]
 
 # RUNS
 proc run_phase {phase_b} {
-    global env root
-    set folder [file join $env(SIGNOFF_DIR) [expr {$phase_b ? "phase_b" : "phase_a"}]]
-    file mkdir $folder
-    set deck [open [file join $folder deck.sp] w]
-    puts $deck "cistemp noise, phase [expr {$phase_b ? "B" : "A"}]"
-    puts $deck ".include \"$env(SIGNOFF_HEADER)\""
-    puts $deck ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $deck ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0"
-    puts $deck ".include \"[file join $root spice cistemp_core.spice]\""
-    puts $deck ".include \"[file join $root benches noise.inc]\""
-    puts $deck ".include \"[file join $root benches noise.ctl]\""
-    puts $deck ".end"
-    close $deck
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
-    set file [open [file join $folder run.log]]
-    set log [read $file]
-    close $file
-    if {$status} { fail "ngspice failed in [file tail $folder] (see $folder/run.log): $message" }
-    foreach pattern {{(?m)^Error\M.*$} {(?m)^.*simulation interrupted.*$}} {
-        if {[regexp $pattern $log line]} { fail "ngspice in [file tail $folder]: $line" }
-    }
+    global env
+    set name [expr {$phase_b ? "phase_b" : "phase_a"}]
+    set folder [file join $env(SIGNOFF_DIR) $name]
+    write_deck $folder "cistemp noise, phase [expr {$phase_b ? "B" : "A"}]" \
+        [list ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0"] \
+        {spice/cistemp_core.spice benches/noise.inc benches/noise.ctl}
+    run_deck $folder "in $name"
     set spectra {}
     foreach name {frozen adc} {
         lappend spectra [read_spectrum [file join $folder spectrum_$name.txt]]

@@ -5,15 +5,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cistemp::post
+source [file join $root benches deck.tcl]
 
-proc fail {message} {
-    puts stderr "sweep: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
+require_environment
 set bench [lindex $argv 0]
 switch -- $bench {
     wide   { set points [lmap t {-40 -20 0 25 50 85 105 125} {list $t $env(SIGNOFF_VDD) 0}] }
@@ -22,49 +16,14 @@ switch -- $bench {
     default { fail "unknown bench '$bench': wide, zoom or supply" }
 }
 
-# DECKS
-# Project files are written into each deck with their own includes, and $ROOT becomes the project's root,
-# as signoff does for a plain deck. The sequencer's library is named through $ROOT.
-proc inline {path} {
-    global root
-    set file [open $path]
-    set text [string map [list {$ROOT} $root] [read $file]]
-    close $file
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            lappend lines [inline [file join [file dirname $path] $name]]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
 # RUNS
 proc run_point {index temperature vdd mode} {
-    global env root
+    global env
     set folder [file join $env(SIGNOFF_DIR) point$index]
-    file mkdir $folder
-    set deck [open [file join $folder deck.sp] w]
-    puts $deck "cistemp whole channel at $temperature C, $vdd V, mode $mode"
-    puts $deck ".include \"$env(SIGNOFF_HEADER)\""
-    puts $deck ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $deck ".temp $temperature"
-    puts $deck ".param vdd=$vdd mode=$mode site0=0 site1=0 hold=0"
-    foreach part {spice/cistemp.spice benches/channel.inc benches/record.ctl} {
-        puts $deck [inline [file join $root $part]]
-    }
-    puts $deck ".end"
-    close $deck
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
-    set file [open [file join $folder run.log]]
-    set log [read $file]
-    close $file
-    if {$status} { fail "ngspice failed at $temperature C, $vdd V (see $folder/run.log): $message" }
-    foreach pattern {{(?m)^Error\M.*$} {(?m)^.*measure.*failed.*$} {(?m)^.*simulation interrupted.*$} {(?m)^.*Timestep too small.*$}} {
-        if {[regexp $pattern $log line]} { fail "ngspice at $temperature C, $vdd V: $line (see $folder/run.log)" }
-    }
+    write_deck $folder "cistemp whole channel at $temperature C, $vdd V, mode $mode" \
+        [list ".temp $temperature" ".param vdd=$vdd mode=$mode site0=0 site1=0 hold=0"] \
+        {spice/cistemp.spice benches/channel.inc benches/record.ctl}
+    run_deck $folder "at $temperature C, $vdd V"
     if {![file exists [file join $folder record.txt]]} { fail "no record at $temperature C, $vdd V" }
     return [cistemp::post::read_record [file join $folder record.txt]]
 }

@@ -52,28 +52,27 @@ proc cistemp::post::reading {conversion} {
     return [expr {[dict get $conversion vout_b] - [dict get $conversion vout_a]}]
 }
 
-# Ideal reading for a temperature: G (k/q) ln 8 T, less the zoom offset.
-proc cistemp::post::ideal_reading {mode temperature {vref 0.35}} {
+# Reading per kelvin of the range: G (k/q) ln 8.
+proc cistemp::post::slope {mode} {
     variable boltzmann
     variable charge
-    variable kelvin
     variable units
-    variable offset_units
     variable gains
-    set gain [dict get $gains $mode]
-    return [expr {$gain * $boltzmann / $charge * log($units) * ($temperature + $kelvin) - $mode * $offset_units * $vref}]
+    return [expr {[dict get $gains $mode] * $boltzmann / $charge * log($units)}]
+}
+
+# Ideal reading for a temperature, less the zoom offset.
+proc cistemp::post::ideal_reading {mode temperature {vref 0.35}} {
+    variable kelvin
+    variable offset_units
+    return [expr {[slope $mode] * ($temperature + $kelvin) - $mode * $offset_units * $vref}]
 }
 
 # Temperature before trim, from a reading.
 proc cistemp::post::temperature {mode reading {vref 0.35}} {
-    variable boltzmann
-    variable charge
     variable kelvin
-    variable units
     variable offset_units
-    variable gains
-    set gain [dict get $gains $mode]
-    set celsius [expr {($reading + $mode * $offset_units * $vref) / ($gain * $boltzmann / $charge * log($units)) - $kelvin}]
+    set celsius [expr {($reading + $mode * $offset_units * $vref) / [slope $mode] - $kelvin}]
     # A reading below absolute zero or far above the range means Vout(B) and Vout(A) were taken in the wrong order.
     if {$celsius < -100 || $celsius > 200} {
         error [format "reading %.6g V in mode %d gives %.1f C: the CDS samples are out of order or the record is not a PTAT record" $reading $mode $celsius]

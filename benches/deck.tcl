@@ -1,0 +1,57 @@
+# Deck writing and one ngspice run a folder, for the command benches. The caller sets root.
+
+proc fail {message} {
+    global argv0
+    puts stderr "[file rootname [file tail $argv0]]: $message"
+    exit 1
+}
+
+proc require_environment {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} { fail "$name is not set" }
+    }
+}
+
+# Project files are written into a deck with their own includes, and $ROOT becomes the project's root,
+# as signoff does for a plain deck. The sequencer's library is named through $ROOT.
+proc inline {path} {
+    global root
+    set file [open $path]
+    set text [string map [list {$ROOT} $root] [read $file]]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend lines [inline [file join [file dirname $path] $name]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# A deck in FOLDER: title, the corner's models and cells, LINES, then the project files PARTS.
+proc write_deck {folder title lines parts} {
+    global env root
+    file mkdir $folder
+    set deck [open [file join $folder deck.sp] w]
+    puts $deck $title
+    puts $deck ".include \"$env(SIGNOFF_HEADER)\""
+    puts $deck ".include \"$env(SIGNOFF_NETLIST)\""
+    foreach line $lines { puts $deck $line }
+    foreach part $parts { puts $deck [inline [file join $root $part]] }
+    puts $deck ".end"
+    close $deck
+}
+
+# Runs FOLDER/deck.sp. Any error, failed measure, interruption or lost time step fails the bench.
+proc run_deck {folder what} {
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    if {$status} { fail "ngspice failed $what (see $folder/run.log): $message" }
+    foreach pattern {{(?m)^Error\M.*$} {(?m)^.*measure.*failed.*$} {(?m)^.*simulation interrupted.*$} {(?m)^.*Timestep too small.*$}} {
+        if {[regexp $pattern $log line]} { fail "ngspice $what: $line (see $folder/run.log)" }
+    }
+}

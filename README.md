@@ -54,6 +54,15 @@ Only `SIGNOFF PASS` from `signoff run` is signed off. Every figure below is from
 <!-- results begin -->
 <!-- results end -->
 
+## Open items
+
+The first cut meets every transistor row but three. Settling at ss, 1.6 V and -40 C reads 0.064 C against 0.05 C, and the noise of one conversion and of a rotation average reads 0.342 C and 0.1202 C at ff, 2.0 V and 125 C against 0.3 C and 0.12 C. doc/notes/pga_settling_gain12.md and doc/notes/noise_ota_white.md give the causes and the attempts. The drawn DEM array, the real-number model, the sequencer's own bench, reset test and flow, the planted faults and the datasheet are not built yet. All of these stand in signoff/pending, which `make check` prints.
+
+## Run time
+
+<!-- time begin -->
+<!-- time end -->
+
 ## Layout of the repository
 
 | Folder | Contents |
