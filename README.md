@@ -52,15 +52,54 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every figure below is from the schematic netlists (no block is drawn yet), simulated with the kit's models by signoff. Rows not met, and parts not built, are listed in signoff/pending.
 
 <!-- results begin -->
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit d3fc83e (.ci/run on a clean clone, 2026-12-20, SIGNOFF OPEN).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6387 | % | tt | 1.6387 | 1.6387 | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.146 | % | ff_hot | 1.317 | 2.146 | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1919 | °C | ss_cold | 0.0947 | 0.1919 | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0143 | °C | ss_cold | 0.001 | 0.0143 | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0143 | °C | ss_cold | 0.001 | 0.0143 | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.056137 | °C | tt, sigma of 30 samples | 0.056137 | 0.056137 | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.056137 | °C | tt, sigma of 30 samples | 0.056137 | 0.056137 | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7426 | °C | tt, sigma of 30 samples | 1.7426 | 1.7426 | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.0957 | °C | ff_hot | 0.0646 | 0.0957 | met on the schematic |
+| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.342 | °C | ff_hot | 0.2233 | 0.342 | missed on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.1202 | °C | ff_hot | 0.0781 | 0.1202 | missed on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 |  | °C |  |  |  | not measured |
+| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.064081 | °C | ss_cold | 0.064081 | 0.064081 | missed on the schematic |
+| Supply current, averaged over one conversion of a transient | at most 120 | 51.296 | uA | tt | 51.296 | 51.296 | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 119.73 | deg | ff_hot | 119.73 | 121.65 | met on the schematic |
+| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 62.015 | deg | ff_hot | 62.015 | 66.232 | met on the schematic |
+| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 7.3068 | us | ss_cold | 4.905 | 7.3068 | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 |  | °C |  |  |  | not measured |
+| Failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Derate applied to cells and nets in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | kOhm | ss_cold | 0.83607 | 3.1231 | met on the schematic |
+| Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | V | ss_cold | 0.0066968 | 0.025185 | met on the schematic |
+| Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | nA | ff_hot | 0.0025886 | 0.15427 | met on the schematic |
+| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 99.38 | dB | ff_hot vdd=1.6 | 99.38 | 106.23 | met on the schematic |
+| Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- results end -->
 
 ## Open items
 
-The first cut meets every transistor row but three. Settling at ss, 1.6 V and -40 C reads 0.064 C against 0.05 C, and the noise of one conversion and of a rotation average reads 0.342 C and 0.1202 C at ff, 2.0 V and 125 C against 0.3 C and 0.12 C. doc/notes/pga_settling_gain12.md and doc/notes/noise_ota_white.md give the causes and the attempts. The drawn DEM array, the real-number model, the sequencer's own bench, reset test and flow, the planted faults and the datasheet are not built yet. All of these stand in signoff/pending, which `make check` prints.
+The first cut meets every transistor row but three (CI run of commit d3fc83e). Settling at ss, 1.6 V and -40 C reads 0.064 C against 0.05 C, and the noise of one conversion and of a rotation average reads 0.342 C and 0.1202 C at ff, 2.0 V and 125 C against 0.3 C and 0.12 C. doc/notes/pga_settling_gain12.md and doc/notes/noise_ota_white.md give the causes and the attempts. The drawn DEM array, the real-number model, the sequencer's own bench, reset test and flow, the planted faults and the datasheet are not built yet. All of these stand in signoff/pending, which `make check` prints.
 
 ## Run time
 
 <!-- time begin -->
+| Run | Measured | Budget |
+|---|---|---|
+| one whole-channel run (206 us, function deck at tt, ngspice alone on a quiet machine) | 85.7 s of one core | 60 s |
+| the whole CI (.ci/run on a clean clone of commit d3fc83e, 8 cores) | 19 min 23 s, 8575 s of CPU | 30 min |
+
+The whole-channel run misses its budget by 43%. Of its 68 s of analysis, 47 s is device evaluation over about 13,000 time points, most of them at the clock's 800 edges. The CI run still fits its 30 minutes, because signoff runs each corner, point set and mismatch sample as its own job.
 <!-- time end -->
 
 ## Layout of the repository
