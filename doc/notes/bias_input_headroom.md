@@ -8,3 +8,5 @@ We fixed it as follows:
 - The mirror and the output device are nfet_01v8_lvt (W 2, L 2 and W 20, L 2), so the mirror diode needs 0.41 to 0.56 V over the corners.
 
 X now settles 0.7 to 1.0 mV above VREF at every corner, and the loop gain at DC is 78 to 80 dB.
+
+The figures are from signoff sim runs of benches/bias_loop.sp and benches/startup.sp on the first cut, at the corners named.

@@ -9,3 +9,5 @@ A break at the amplifier output with 1 MH and 1 F would cut both loops but leave
 The deck now breaks at the amplifier output with a 0 V series source and a shunt current source, and runs two AC analyses (voltage injection, then current injection). The return ratio is T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(amplifier_out)/v(vbp) and Ti the ratio of the injected current going into the amplifier to that going into the load. The formula was checked on a one-pole loop with a known answer before use. Both loops and every load stay in place.
 
 With this break the loop gain is 79 to 80 dB at DC with the phase near 0°. The local path shows as a shelf near 0 dB between 0.3 and 2 MHz. The crossing is at 0.5 to 1.6 MHz with 113° to 125° of margin and 21 to 22 dB of gain margin at tt, ss_cold, ff_hot, ss_hot and ff_cold.
+
+The figures are from signoff sim runs of benches/bias_loop.sp on the first cut. The loops bench of the CI run of commit d3fc83e reads 119.7 to 121.7 degrees for the same loop.

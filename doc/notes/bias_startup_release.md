@@ -12,3 +12,5 @@ The start-up now uses a node K, which is a unit copy into 1 MOhm of res_high_po 
 From the held zero-current state, the loop now reaches its final current at tt, ss_cold, ff_hot, ss_hot and ff_cold. It goes through two or three cycles of overshoot (peaks of 1.9 to 6.7 uA) and release first. It is within 0.1% of its final value 10 to 19 us after the hold is let go, against 3.4 to 7.4 us for the ramp start-up. Some hysteresis on ST, or a softer pull, should remove the cycles. The held run uses a bench pfet on VBP. Its operating point did not converge at the ss corners when the start nfets were made weaker (L 20), so they were kept at L 4.
 
 Note that the kit's continuous models used by signoff bin pfet_01v8 only up to L = 20 um. The first pull-up tried at L = 50 failed with "could not find a valid modelname".
+
+The figures are from signoff sim runs of benches/startup.sp and of the held-start deck on the first cut. The CI run of commit d3fc83e reads 4.9 to 7.3 us from the ramp.

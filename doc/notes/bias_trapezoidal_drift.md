@@ -5,3 +5,5 @@ In the start-up deck the current into the pnp site (through vunit) kept moving a
 startup.sp therefore integrates with Gear. The settled unit current then equals the device current of the unit to five digits at every corner, and the 50 us and 60 us values agree to better than 0.01%.
 
 Any transient deck that reads a pnp branch current over tens of microseconds (whole-channel runs included) should check this before it trusts a small difference between phases.
+
+The figures are from signoff sim runs of benches/startup.sp on the first cut.

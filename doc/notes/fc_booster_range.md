@@ -13,3 +13,5 @@ We fixed it as follows:
 - The nfet booster uses a pfet_01v8 input pair with the body on the common source. Its high threshold lifts the output range above the nfet_01v8_lvt cascode gate at ff, 2.0 V and 125 °C, and the tail still has 0.25 V at ss, 1.6 V and -40 °C.
 
 The same search set the cascode bias diodes. A diode five to ten times denser than its cascode leaves the sinks 0.14 to 0.20 V and the mirror pfets 0.14 to 0.20 V at tt, ss (1.6 V, -40 °C) and ff (2.0 V, 125 °C). A denser diode gave the mirror 0.46 V at ff and 125 °C, which cost output swing.
+
+The figures are from signoff sim runs of benches/fc_gain.sp and benches/fc_loop.sp on the first cut.

@@ -15,4 +15,4 @@ The OTA can't hold 60 degrees with a 0.3 pF load and a feedback factor near 1 wh
 
 ## Fix in the PGA
 
-The virtual ground now carries four Cu (2 pF) to VSS in cistemp_pgacap, so the feedback factor through C2 stays near one half at high frequency. benches/loops.sp measures the loop with the transistor sense path, the pnp site, the COFF drive and the ADC gate open and closed. At tt the worst PGA margin is the gain-12 copy with the gate open, 93 degrees, and the pfet booster's own loop, 62 degrees.
+The virtual ground now carries four Cu (2 pF) to VSS in cistemp_pgacap, so the feedback factor through C2 stays near one half at high frequency. benches/loops.sp measures the loop with the transistor sense path, the pnp site, the COFF drive and the ADC gate open and closed. In the CI run of commit d3fc83e the worst PGA margin is the pfet booster's own loop, 62.0 degrees at ff_hot, after its compensation was raised to about 115 fF. The gain-12 copy with the gate open reads 75 to 80 degrees. The figures before that are from signoff sim runs of benches/fc_loop.sp on the first cut.

@@ -5,3 +5,5 @@ The first settle run at ss, 1.6 V and -40 C took the zoomed output down to 33 mV
 The COFF drive resistor was sized for 2 kOhm per square. res_high_po is about 319 Ohm per square, so W 0.35, L 33 gave 30 kOhm and a 0.1 us drive, while C1's charge arrives through r_e in 0.5 to 0.8 us. OFFD then pulled the virtual ground ahead of the input and the OTA clipped.
 
 The resistor is now W 0.35, L 208 (190 kOhm, 0.67 us with COFF). The same run holds the zoomed output at 0.28 V or above and the gain-48 error is 0.005 C.
+
+The figures are from signoff sim runs of benches/settle.sp at ss_cold before and after the change.

@@ -7,3 +7,5 @@ Verilator is two-state and evaluates the model first with RST_N already low, so 
 The library is now built with `--x-initial-edge`, which makes Verilator trigger on those initial edges. The same deck then gives 0 mismatches, with RST_N low from t = 0 and with RST_N pulsed low after t = 0.
 
 d_cosim prints one warning at the first step (`output scheduled with impossible delay (-2e-12) at 1.002e-09/0`). The reset outputs computed at t = 0 are posted 1 ps after the first time point at 1.002 ns rather than at 1 ns. This is harmless and is expected in every run that starts in reset.
+
+The mismatch counts are from signoff sim runs of benches/seq_cosim.sp at tt on the first cut.
