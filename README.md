@@ -109,7 +109,7 @@ The whole-channel run misses its budget by 43%. Of its 68 s of analysis, 47 s is
 | xschem/ | leaf schematics, generated from xschem/src/CELL.net by tools/sch_from_net.tcl |
 | spice/ | hand-written levels above the leaves: cistemp_bias, cistemp_pga, cistemp_core, cistemp and the sequencer's d_cosim link |
 | rtl/ | sequencer RTL and its d_cosim wrapper |
-| benches/ | ngspice decks and the Tcl drivers of the command benches |
+| benches/ | ngspice decks and the Tcl drivers of the command benches; fc_loop.sp and bias_loop.sp are block-level loop benches used while designing, which loops.sp replaces in sign-off |
 | tcl/ | record reading, rotation average and two-point trim (package cistemp::post) |
 | tests/ | Tcl tests, with their records in tests/cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
