@@ -28,6 +28,7 @@ while conversion < 10
   if conversion = 5
     let current_to = fall_b
   end
+  * echo writes six significant digits, so the record resolves 10 uV, under 0.005 C at gain 12.
   if conversion >= 2
     let pointer = conversion % 8
     echo $&record_mode $&celsius $&pointer $&vout_a $&vout_b >> record.txt

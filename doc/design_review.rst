@@ -40,7 +40,7 @@ The plan was reviewed twice before design work. The first review (R1 to R10) cha
    * - R6
      - COFF's charge arrives before C1's, so the zoomed output clips in every phase B; a gain-48 settle from the cold pnp reads a clipped output.
      - blocks settling at gain 48
-     - COFF driven through 190 kOhm (0.67 us); gain 48 settled from a 57.1 mV step through r_e at 1 uA.
+     - COFF driven through 178 kOhm (0.62 us, matched to r_e and the sense gate with C1); gain 48 settled from a 57.1 mV step through r_e at 1 uA.
      - Row settling (benches/settle.sp prints out48_min_v, the lowest zoomed OUT in phase B).
    * - R7
      - The bias had 50 us to start but each run gave it 20 us; a DC start can land on zero current.

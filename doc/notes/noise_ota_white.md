@@ -1,8 +1,8 @@
 # Conversion noise at ff, 2.0 V and 125 C
 
-This is not solved in the first cut. In the CI run of commit d3fc83e the noise bench gives 0.342 C for one conversion (limit 0.3 C) and 0.1202 C for a rotation average (limit 0.12 C) at ff_hot. At tt they are 0.278 C and 0.098 C.
+This is not solved in the first cut. In the CI run of commit d3fc83e the noise bench gives 0.342 C for one conversion (limit 0.3 C) and 0.1202 C for a rotation average (limit 0.12 C) at ff_hot. The signoff run of commit aaa7dd1, with the same circuit, gives the same figures at ff_hot and 0.278 C and 0.098 C at tt.
 
-The three samples of a reading contribute, input-referred, at ff_hot:
+The three samples of a reading contribute, input-referred, at ff_hot (signoff run of commit aaa7dd1):
 
 | Sample | Noise |
 |---|---|

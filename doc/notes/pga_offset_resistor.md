@@ -7,3 +7,5 @@ The COFF drive resistor was sized for 2 kOhm per square. res_high_po is about 31
 The resistor is now W 0.35, L 208 (190 kOhm, 0.67 us with COFF). The same run holds the zoomed output at 0.28 V or above and the gain-48 error is 0.005 C.
 
 The figures are from signoff sim runs of benches/settle.sp at ss_cold before and after the change.
+
+The drive was later set to 178 kOhm (W 0.35, L 195) when the sense gate was widened; see pga_settling_gain12.md.

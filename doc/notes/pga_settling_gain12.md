@@ -2,7 +2,7 @@
 
 This is not solved in the first cut. The settle bench reads 0.064 C at the gain-12 hold against 0.05 C (OUT 0.138 mV short of its 40 us value, where 0.107 mV is allowed). Gain 48 reads 0.008 C.
 
-The emitter, the sense node and the virtual ground all decay with one time constant of about 1.2 us, where r_e times C1 alone gives 0.5 to 0.6 us. A small-signal AC run at the emitter in the phase-B state puts its pole near 0.5 MHz, so the slow part comes from the large-signal transition. The virtual ground is pulled 6 mV off while OUT slews by 0.5 V into the ADC capacitor, and C1 then recharges through r_e. The loop bench's gain-12 margin (110 to 115 degrees with the ADC gate closed) also points to a pole-zero pair below the crossing, formed by r_e and C1.
+One-off runs, not kept, of a copy of the settle deck with more nodes saved, and of the noise bench's phase-B deck with an AC current into the emitter, showed the following. The emitter, the sense node and the virtual ground all decay with one time constant of about 1.2 us, where r_e times C1 alone gives 0.5 to 0.6 us. A small-signal AC run at the emitter in the phase-B state puts its pole near 0.5 MHz, so the slow part comes from the large-signal transition. The virtual ground is pulled 6 mV off while OUT slews by 0.5 V into the ADC capacitor, and C1 then recharges through r_e. The loops bench's gain-12 margin in the signoff run of commit aaa7dd1 (110 to 118 degrees with the ADC gate closed) also points to a pole-zero pair below the crossing, formed by r_e and C1.
 
 Attempts, each a `signoff sim signoff/cistemp.toml settle --corner ss_cold` run of that change (the last one also in the CI run of commit d3fc83e):
 
