@@ -1,5 +1,6 @@
 * Measures a run of the whole channel: Vout(A) and Vout(B) of each conversion, held on the ADC capacitor
 * 200 ns after SAMPLE falls, written as a conversion record (record.txt) for tcl/bin.
+* echo writes six significant digits, so the record resolves 10 uV, under 0.005 C at gain 12.
 .control
 save v(out) v(adc) v(sample) v(temperature) v(mode_s) v(vdd) i(vdd)
 tran 250n 206u
@@ -28,7 +29,6 @@ while conversion < 10
   if conversion = 5
     let current_to = fall_b
   end
-  * echo writes six significant digits, so the record resolves 10 uV, under 0.005 C at gain 12.
   if conversion >= 2
     let pointer = conversion % 8
     echo $&record_mode $&celsius $&pointer $&vout_a $&vout_b >> record.txt
