@@ -45,3 +45,8 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: build
+	tclsh tools/crossings.tcl

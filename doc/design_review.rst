@@ -77,3 +77,28 @@ The plan was reviewed twice before design work. The first review (R1 to R10) cha
      - blocks pga_loop_margin
      - Four Cu from the virtual ground to VSS hold the high-frequency feedback factor near one half.
      - Row pga_loop_margin (benches/loops.sp with the transistor sense path, pnp, COFF drive and the ADC gate open and closed).
+
+Review of the timing and OTA change
+-----------------------------------
+
+The review of the first cut (R11 to R15 below) led to a change of the conversion timing and of the PGA OTA's bias. The changed plan was given, with the specification alone, to a reviewer who had no part in it, before it was built. It proposed four changes: the reset opens at the start of cycle 8 rather than cycle 19, so both ADC samples are taken with the reset open; the fold sinks carry more than the whole tail; the COFF drive is tuned at 25 to 45 C; and settling is measured at every corner. The reviewer worked the control sequence cycle by cycle (no control moves within 500 ns of a SAMPLE fall, 5.0 us from the reset opening to the phase-A hold) and found the timing change sound. Two findings concern the OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The plan expected the OTA's white noise to fall toward 1.5 times its input pair's. With the pair in weak inversion and the sinks and top sources held to about 0.2 V of saturation voltage by the output span (VREF to VREF + 0.88 V at 1.6 V), the noise factor stays at 2.4 to 2.9, and a sink pushed to the overdrive that 1.5 needs leaves OUT unable to reach VREF.
+     - costs margin on noise_single
+     - The 1.5 target is dropped. The noise is budgeted with the OTA's factor as built, and the sinks are raised just above the tail. The noise gain comes from the cancelled reset sample instead.
+     - Rows noise_single and noise_averaged at every corner; row ota_gain over the output span at 1.6 V.
+   * - C2
+     - The plan put the OTA at about 70 uA, but a tail of 18 uA and two top sources of 15 uA make 48 uA in its core alone, 75 uA for the channel.
+     - costs margin on supply_current
+     - The supply current is added up again from the circuit as built.
+     - Row supply_current at tt.
