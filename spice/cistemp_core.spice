@@ -1,6 +1,7 @@
 * cistemp analog core: bias, DEM unit array, site mux and PGA, with the force/sense lines to the sites
 
 .include cistemp_bias.spice
+.include cistemp_dem.spice
 .include cistemp_pga.spice
 
 .subckt cistemp_core VDD VSS VREF EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 SEL0 SEL1 SEL2 SEL3 RST OFF GAIN OUT VG INN VBP DRIVE E0 E1 E2 E3
