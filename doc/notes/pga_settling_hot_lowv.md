@@ -1,0 +1,33 @@
+# Gain-12 settling at 125 C and 1.6 V
+
+This is not solved. At ff, 1.6 V and 125 C with res and cap high, the settle bench reads -2.39 C at gain 12 (OUT 5.1 mV short of its 40 us value at the phase-B hold). ss at the same point reads -1.73 C, and ff with res and cap low about -0.3 C. The crossings were run from a private configuration that includes signoff/cistemp.toml and adds the corners below, with `signoff sim signoff/dev_cross.toml settle --corner NAME` on commit e357d3d.
+
+| Corner | Process | VDD | Temp | res, cap |
+|---|---|---|---|---|
+| ff_hot_lowv_rhi | ff | 1.6 V | 125 C | high |
+| ff_hot_lowv_rlo | ff | 1.6 V | 125 C | low |
+| ss_hot_lowv | ss | 1.6 V | 125 C | high |
+| ss_cold_rlo | ss | 1.6 V | -40 C | low |
+
+## Cause
+
+A probe of the ff_hot_lowv_rhi run (a copy of the gain-12 half of the settle deck with the OTA's inner nodes saved) shows one time constant of about 1.9 us in OUT, the virtual ground, the sense node and the booster output BN alike. The boosters stay in range, BN follows FR as the branch currents settle, and VBP and VBC do not move. The slow part is the input network, not a booster doublet:
+
+- The emitter recharges C1 through r_e (34 kOhm at 1 uA and 125 C), the sense gate and the virtual ground.
+- Above the OTA's dominant pole the virtual ground looks like a resistance of C_out / (C2 G_m), where C_out is all the capacitance on OUT. With C_out about 2.3 times C2 and G_m about 70 uS at this corner (the unit current is low with res high), that is about 30 kOhm.
+- r_e, the sense gate and the virtual ground in series with C1 (27 pF with cap high) give about 1.9 us. The hold at 9.5 us is only five time constants after the step.
+
+Two experiments, not kept, bound what the OTA can do. Each replaced the netlisted OTA in the build tree only and ran the settle bench at the corners named.
+
+| OTA | ff_hot_lowv_rhi | ss_hot_lowv | ff_hot_lowv_rlo | ss_cold | ss_cold_rlo |
+|---|---|---|---|---|---|
+| first cut | -2.39 C | -1.73 C | about -0.3 C | 0.007 C | |
+| every main-path device four times wider (four times the current) | -0.46 C | | | | |
+| twelve times wider | -0.32 C | | | | |
+| near-ideal amplifier (controlled source, gain 1e4, pole at 100 MHz) | -0.27 C | -0.23 C | -0.21 C | 0.007 C | 0.008 C |
+
+With a near-ideal amplifier the gain-12 error at 125 C and 1.6 V is still -0.21 to -0.27 C, because r_e times C1 alone is about 1 us. The target of 0.025 C at these crossings can't be reached by the OTA. It needs a shorter input time constant (less C1, or a larger unit current in phase B) or a later hold, which are the lead's and the PGA's choices. At ss_cold the spec row is met with margin (0.007 C on commit e357d3d).
+
+## What the OTA can still give
+
+The error above the floor falls steeply with G_m, because the virtual-ground resistance adds to r_e in the exponent. Four times the current takes it from -2.39 C to -0.46 C. A redesign with each fold sink above the whole tail (tail 22 uA, sinks about 27 uA, 63 uA in the OTA) read -1.59 C, but it was not kept (see fc_sink_above_tail.md).
