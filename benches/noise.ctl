@@ -1,10 +1,18 @@
-* Spectra for the noise estimate, written for benches/noise.tcl: the frozen charge and the ADC sample.
+* Spectrum of the ADC sample for benches/noise.tcl, with OUT at its level in the phase: VG plus
+* (C1/C2) times the sense step from phase A.
 .options sparse
 .control
 op
-print v(out) v(vg) v(xdut.sense)
-noise v(frozen) vref_source dec 40 0.1 1g
-wrdata spectrum_frozen.txt noise1.onoise_spectrum
+let shift = v(ratio) * (v(sense_a_level) - v(xdut.sense))
+alter vshift dc = $&shift
+op
+let out_v = v(out)
+let vg_v = v(vg)
+let sense_v = v(xdut.sense)
+let leakage_pa = (v(dc_tap) - v(vg)) / 1e8 * 1e12
+print out_v vg_v sense_v leakage_pa
 noise v(adc) vref_source dec 40 0.1 1g
-wrdata spectrum_adc.txt noise3.onoise_spectrum
+* The spectrum is the plot before the integrated one.
+setplot previous
+wrdata spectrum_adc.txt onoise_spectrum
 .endc

@@ -1,6 +1,7 @@
-* Analog core held in one phase by static controls, for .noise. The including deck sets phase_b and mode.
+* Analog core held in one phase by static controls, for .noise. The including deck sets phase_b, mode
+* and sense_a, the sense level of phase A (0 in phase A itself).
 .include adc_load.inc
-* Phase A: every unit on the site, PGA in reset. Phase B: unit 0 alone, PGA amplifying.
+* Phase A: every unit on the site. Phase B: unit 0 alone. The reset is open in both, as at the ADC's holds.
 
 .param vref_level=0.35
 
@@ -36,7 +37,7 @@ vsel0 sel0 0 {vdd}
 vsel1 sel1 0 0
 vsel2 sel2 0 0
 vsel3 sel3 0 0
-vrst rst_s 0 {vdd * (1 - phase_b)}
+vrst rst_s 0 0
 rrst rst_s rst 1k
 voff off_s 0 {vdd * phase_b * mode}
 roff off_s off 1k
@@ -48,13 +49,15 @@ vsample sample 0 {vdd}
 xadc out sample vdd adc adc_load
 
 * DC PATH FOR THE VIRTUAL GROUND
-* In phase B the virtual ground has no DC path. This bench-only resistor sets the operating point
-* and adds no noise. It is 100 MOhm, so that junction leakage at 125 C (about 1 nA) moves OUT by 0.1 V at most, and it shapes
-* the loop only below 1 kHz, where the CDS transfer is under 1e-3.
-rdc vg out 1e8 noisy=0
+* With the reset open the virtual ground has no DC path. This bench-only resistor sets the operating
+* point and adds no noise. It is 100 MOhm, so that junction leakage at 125 C moves OUT by a few mV,
+* and it shapes the loop only below 1 kHz, where the CDS transfer is under 1e-3. vshift puts OUT at
+* its level in the phase, and noise.ctl sets it from the operating point. The current in rdc is
+* the virtual ground's leakage.
+vshift out dc_tap dc 0
+rdc vg dc_tap 1e8 noisy=0
 
-* CHARGE FROZEN ON THE VIRTUAL GROUND, REFERRED TO THE INPUT
-* (C1 (vg - sense) + C2a (vg - out) + C2b (vg - g12) + COFF (vg - offd) + CP vg) / C1, in units of Cu
-bfrozen frozen 0 v = (v(vg) - v(xdut.sense)) + (v(vg) - v(out)) / 48 + 3 * (v(vg) - v(xdut.xpga.g12)) / 48
-+ + 7 * (v(vg) - v(xdut.xpga.offd)) / 48 + 4 * v(vg) / 48
-rfrozen frozen 0 1meg noisy=0
+* LEVELS FOR NOISE.CTL
+* ratio is C1/C2 at gain 12 in phase B, and 0 in phase A.
+vsense_a sense_a_level 0 {sense_a}
+vratio ratio 0 {12 * phase_b}

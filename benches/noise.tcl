@@ -2,10 +2,10 @@
 # Noise of one wide-range conversion and of a rotation average, estimated from .noise of the analog core
 # held in each phase. Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
 #
-# The reading is Vout(B) - Vout(A). Three samples make it, each from its own phase's spectrum:
-# the charge frozen on the virtual ground when the reset opens, the ADC sample at the end of phase A,
-# and the ADC sample at the end of phase B. Each spectrum is weighted by the CDS transfer 4 sin^2(pi f T)
-# taken once for the pair, and the rotation average by |sum of 8 conversions|^2 / 64.
+# The reading is Vout(B) - Vout(A). The reset opens in phase A before the ADC's first hold, so the charge
+# that it freezes on the virtual ground is in both samples and cancels. Each ADC sample carries the noise
+# of the closed loop in its own phase, with OUT at its level there. Each spectrum is weighted by the CDS
+# transfer 4 sin^2(pi f T) taken once for the pair, and the rotation average by |sum of 8 conversions|^2 / 64.
 # ngspice's devices are silent in transient, so this is an estimate from small-signal spectra.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -19,19 +19,27 @@ set conversion 20e-6
 set per_kelvin [expr {1.380649e-23 / 1.602176634e-19 * log(8)}]
 
 # RUNS
-proc run_phase {phase_b} {
+# Phase B takes its output level from the sense step, so phase A runs first.
+proc run_phase {phase_b sense_a} {
     global env
     set name [expr {$phase_b ? "phase_b" : "phase_a"}]
     set folder [file join $env(SIGNOFF_DIR) $name]
     write_deck $folder "cistemp noise, phase [expr {$phase_b ? "B" : "A"}]" \
-        [list ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0"] \
+        [list ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0 sense_a=$sense_a"] \
         {spice/cistemp_core.spice benches/noise.inc benches/noise.ctl}
     run_deck $folder "in $name"
-    set spectra {}
-    foreach name {frozen adc} {
-        lappend spectra [read_spectrum [file join $folder spectrum_$name.txt]]
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    set levels [dict create]
+    foreach level {out_v vg_v sense_v leakage_pa} {
+        if {![regexp -line "^$level\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+            fail "$name: no operating point for $level"
+        }
+        dict set levels $level $value
     }
-    return $spectra
+    dict set levels spectrum [read_spectrum [file join $folder spectrum_adc.txt]]
+    return $levels
 }
 
 # A spectrum is a list of {frequency density}, density in V/sqrt(Hz).
@@ -86,24 +94,24 @@ proc rotation {f} {
     return [expr {[cds $f] * $transfer * $transfer}]
 }
 
-lassign [run_phase 0] frozen_a adc_a
-lassign [run_phase 1] frozen_b adc_b
+set phase_a [run_phase 0 0]
+set phase_b [run_phase 1 [dict get $phase_a sense_v]]
 
 # FIGURES
 # Input-referred variances, V^2
-set parts [dict create \
-    reset [list $frozen_a 1.0] \
-    adc_a [list $adc_a [expr {1.0 / ($gain * $gain)}]] \
-    phase_b [list $adc_b [expr {1.0 / ($gain * $gain)}]]]
 set single 0.0
 set averaged 0.0
-dict for {name part} $parts {
-    lassign $part spectrum scale
-    set variance [expr {$scale * [integrate $spectrum cds]}]
+foreach name {adc_a phase_b} phase [list $phase_a $phase_b] {
+    set spectrum [dict get $phase spectrum]
+    set variance [expr {[integrate $spectrum cds] / ($gain * $gain)}]
     set single [expr {$single + $variance}]
-    set averaged [expr {$averaged + $scale * [integrate $spectrum rotation]}]
+    set averaged [expr {$averaged + [integrate $spectrum rotation] / ($gain * $gain)}]
     puts [format "%s_uv = %.3f" $name [expr {1e6 * sqrt($variance)}]]
 }
+puts [format "out_a_v = %.4f" [dict get $phase_a out_v]]
+puts [format "out_b_v = %.4f" [dict get $phase_b out_v]]
+puts [format "leakage_a_pa = %.2f" [dict get $phase_a leakage_pa]]
+puts [format "leakage_b_pa = %.2f" [dict get $phase_b leakage_pa]]
 puts [format "single_uv = %.3f" [expr {1e6 * sqrt($single)}]]
 puts [format "averaged_uv = %.3f" [expr {1e6 * sqrt($averaged)}]]
 puts [format "single_c = %.4f" [expr {sqrt($single) / $per_kelvin}]]

@@ -51,26 +51,26 @@ linearize
 * EXPECTED LEVELS
 * Conversions 1 and 2 run site 2 in the zoomed mode, so conversion 2 uses the
 * next unit. Reset is checked at 41.2 us, then conversion 3 (site 1, wide).
-* Checks fall mid-cycle, in cycles 0 17 18 19 20 38 39 of conversions 1 and 2,
+* Checks fall mid-cycle, in cycles 0 7 8 17 18 19 20 38 39 of conversions 1 and 2,
 * in reset, and in cycles 0 and 5 of conversion 3.
-compose check_ns values 500 9000 9500 10000 10500 19500 20000
-+ 20500 29000 29500 30000 30500 39500 40000 41200 42000 44500
-compose x_en0    values 1 1 1 1 1 1 1  1 1 1 1 0 0 0  1 1 1
-compose x_en1    values 1 1 1 1 0 0 0  1 1 1 1 1 1 1  1 1 1
-compose x_en2    values 1 1 1 1 0 0 0  1 1 1 1 0 0 0  1 1 1
-compose x_en3    values 1 1 1 1 0 0 0  1 1 1 1 0 0 0  1 1 1
-compose x_en4    values 1 1 1 1 0 0 0  1 1 1 1 0 0 0  1 1 1
-compose x_en5    values 1 1 1 1 0 0 0  1 1 1 1 0 0 0  1 1 1
-compose x_en6    values 1 1 1 1 0 0 0  1 1 1 1 0 0 0  1 1 1
-compose x_en7    values 1 1 1 1 0 0 0  1 1 1 1 0 0 0  1 1 1
-compose x_sel0   values 0 0 0 0 0 0 0  0 0 0 0 0 0 0  1 0 0
-compose x_sel1   values 0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 1 1
-compose x_sel2   values 1 1 1 1 1 1 1  1 1 1 1 1 1 1  0 0 0
-compose x_sel3   values 0 0 0 0 0 0 0  0 0 0 0 0 0 0  0 0 0
-compose x_rst    values 1 1 1 0 0 0 0  1 1 1 0 0 0 0  1 1 1
-compose x_off    values 0 0 0 0 1 1 1  0 0 0 0 1 1 1  0 0 0
-compose x_gain   values 1 1 1 1 1 1 1  1 1 1 1 1 1 1  0 0 0
-compose x_sample values 1 1 0 0 1 1 0  1 1 0 0 1 1 0  0 1 1
+compose check_ns values 500 4000 4500 9000 9500 10000 10500 19500 20000
++ 20500 24000 24500 29000 29500 30000 30500 39500 40000 41200 42000 44500
+compose x_en0    values 1 1 1 1 1 1 1 1 1  1 1 1 1 1 1 0 0 0  1 1 1
+compose x_en1    values 1 1 1 1 1 1 0 0 0  1 1 1 1 1 1 1 1 1  1 1 1
+compose x_en2    values 1 1 1 1 1 1 0 0 0  1 1 1 1 1 1 0 0 0  1 1 1
+compose x_en3    values 1 1 1 1 1 1 0 0 0  1 1 1 1 1 1 0 0 0  1 1 1
+compose x_en4    values 1 1 1 1 1 1 0 0 0  1 1 1 1 1 1 0 0 0  1 1 1
+compose x_en5    values 1 1 1 1 1 1 0 0 0  1 1 1 1 1 1 0 0 0  1 1 1
+compose x_en6    values 1 1 1 1 1 1 0 0 0  1 1 1 1 1 1 0 0 0  1 1 1
+compose x_en7    values 1 1 1 1 1 1 0 0 0  1 1 1 1 1 1 0 0 0  1 1 1
+compose x_sel0   values 0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0  1 0 0
+compose x_sel1   values 0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0  0 1 1
+compose x_sel2   values 1 1 1 1 1 1 1 1 1  1 1 1 1 1 1 1 1 1  0 0 0
+compose x_sel3   values 0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0  0 0 0
+compose x_rst    values 1 1 0 0 0 0 0 0 0  1 1 0 0 0 0 0 0 0  1 1 1
+compose x_off    values 0 0 0 0 0 0 1 1 1  0 0 0 0 0 0 1 1 1  0 0 0
+compose x_gain   values 1 1 1 1 1 1 1 1 1  1 1 1 1 1 1 1 1 1  0 0 0
+compose x_sample values 1 1 1 1 0 0 1 1 0  1 1 1 1 0 0 1 1 0  0 1 1
 
 * COMPARE
 let errors = 0

@@ -15,7 +15,7 @@ module cistemp_seq (
 
   localparam int unsigned LAST_CYCLE = 39;
   localparam int unsigned LAST_A     = 19;  // last cycle with all units on
-  localparam int unsigned LAST_RESET = 18;
+  localparam int unsigned LAST_RESET = 7;   // reset opens 5 us before the phase-A hold
   localparam int unsigned HOLD_A     = 17;  // ADC holds at the end of this cycle
   localparam int unsigned FIRST_B    = 20;
   localparam int unsigned HOLD_B     = 38;

@@ -4,15 +4,15 @@ The sequencer (`rtl/cistemp_seq.sv`) runs the conversion from one 2 MHz clock. A
 
 | Cycle | EN[7:0] | RST | OFF | SAMPLE |
 |---|---|---|---|---|
-| 0 to 16 (phase A) | all ones | 1 | 0 | 1 |
-| 17 | all ones | 1 | 0 | 1 |
-| 18 | all ones | 1 | 0 | 0 |
-| 19 | all ones | 0 | 0 | 0 |
-| 20 to 37 (phase B) | one-hot at the pointer | 0 | MODE | 1 |
-| 38 | one-hot at the pointer | 0 | MODE | 1 |
+| 0 to 7 (phase A) | all ones | 1 | 0 | 1 |
+| 8 to 17 | all ones | 0 | 0 | 1 |
+| 18 to 19 | all ones | 0 | 0 | 0 |
+| 20 to 38 (phase B) | one-hot at the pointer | 0 | MODE | 1 |
 | 39 | one-hot at the pointer | 0 | MODE | 0 |
 
 SAMPLE is high from the start of each phase, so the ADC capacitor stays on OUT and the PGA recharges it during the whole phase. The ADC holds OUT on the falling edges of SAMPLE, at the ends of cycles 17 and 38. No analog control (EN, RST, OFF, GAIN, SEL) moves in the cycle after either edge.
+
+RST opens on the edge that starts cycle 8, 4.0 us into phase A and 5.0 us before the phase-A hold. Both ADC samples are therefore taken with the reset open. The charge that the reset freezes on the virtual ground, with its kT/C noise, the switch's injection and the OTA offset, is in both samples and cancels in the difference. The PGA must settle from the reset opening by the phase-A hold, and the leakage of the virtual ground acts over the 10.5 us from one hold to the other.
 
 ## Ports
 
@@ -88,9 +88,9 @@ Note that the dac_bridge levels follow the `{vdd}` parameter and not the VDD nod
 
 ## Testbench
 
-`benches/seq_cosim.sp` drives CLK, RST_N, MODE, SITE and HOLD from sources through 1 kΩ with 5 ns edges and loads every output with a sky130_fd_sc_hd__inv_2 (SAMPLE also with a buf_2). RST_N is low from t = 0, as in the channel benches. The run is 45 us: two zoomed-range conversions of site 2, a reset during the third conversion, and the first cycles of a wide-range conversion of site 1 after it. The deck compares the analog level of all 16 outputs mid-cycle at 17 instants with the table above, a one as at least 90% of VDD and a zero as at most 10%. It prints the number of mismatches as `errors` and the CPU time of the ngspice process as `cpu_s`.
+`benches/seq_cosim.sp` drives CLK, RST_N, MODE, SITE and HOLD from sources through 1 kΩ with 5 ns edges and loads every output with a sky130_fd_sc_hd__inv_2 (SAMPLE also with a buf_2). RST_N is low from t = 0, as in the channel benches. The run is 45 us: two zoomed-range conversions of site 2, a reset during the third conversion, and the first cycles of a wide-range conversion of site 1 after it. The deck compares the analog level of all 16 outputs mid-cycle at 21 instants with the table above, a one as at least 90% of VDD and a zero as at most 10%. It prints the number of mismatches as `errors` and the CPU time of the ngspice process as `cpu_s`.
 
-The instants cover cycles 0, 17, 18, 19, 20, 38 and 39 of both conversions, so the quiet cycles and the pointer moving from unit 0 to unit 1 are seen. Per-combination pointers and HOLD are not exercised by this deck.
+The instants cover cycles 0, 7, 8, 17, 18, 19, 20, 38 and 39 of both conversions, so the reset opening, the quiet cycles and the pointer moving from unit 0 to unit 1 are seen. Per-combination pointers and HOLD are not exercised by this deck.
 
 Run with:
 
