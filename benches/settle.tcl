@@ -26,8 +26,8 @@ proc level {signal mode n} {
     }
 }
 
-# A control as a PWL through two conversions. The clock stops for 2 stretch at the start of cycle
-# HALT, so the phase that holds there runs on with SAMPLE high and its later values can be read.
+# A control as a PWL through two conversions. The clock stops for twice the stretch at the start of
+# cycle HALT, so the phase that holds there runs on with SAMPLE high and its later values can be read.
 proc control {signal mode halt} {
     global cycle edge stretch
     set high [list 0 {{vdd}}]
@@ -44,8 +44,7 @@ proc control {signal mode halt} {
 }
 
 # One analog core with its own reference, sites, controls and ADC load, so that the other copy's
-# edges do not reach it. NAME is held in phase A of the second
-# conversion (cycle 58 does not start) or in its phase B (cycle 79 does not start).
+# edges do not reach it. HALT 58 holds phase A of the second conversion, and HALT 79 its phase B.
 proc channel {name mode halt} {
     set lines {}
     foreach signal {all rst sample off} {

@@ -99,14 +99,12 @@ make cosim
 signoff sim signoff/CONFIG.toml seq_cosim --corner tt
 ```
 
-First-cut results (ngspice-45, kit cells as schematics). CPU time moves with the load on the machine, and the earlier runs of the same deck took 2.6 to 3.2 s.
+Results with the reset opening in cycle 8, from `signoff sim signoff/cistemp.toml seq_cosim --corner tt,ss_cold,ff_hot -j 2` at commit 4d40e0f (ngspice-45, kit cells as schematics). CPU time moves with the load on the machine.
 
 | Corner | errors | cpu_s |
 |---|---|---|
-| tt, 1.8 V, 27 °C | 0 | 1.7 |
-| tt, 1.6 V | 0 | 1.7 |
-| tt, 2.0 V | 0 | 2.4 |
-| ss, 1.6 V, −40 °C | 0 | 1.8 |
-| ff, 2.0 V, 125 °C | 0 | 1.6 |
+| tt, 1.8 V, 27 °C | 0 | 2.4 |
+| ss, 1.6 V, −40 °C | 0 | 1.5 |
+| ff, 2.0 V, 125 °C | 0 | 2.1 |
 
-Part of each run (about 0.9 s on a loaded machine) is spent loading the models. A copy of the deck with two expected levels changed reported 4 mismatches. A build without `--x-initial-edge`, whose registers miss the reset that is low from t = 0, reported 67.
+Part of each run (about 0.9 s on a loaded machine) is spent loading the models. In the first cut, a copy of the deck with two expected levels changed reported 4 mismatches, and a build without `--x-initial-edge`, whose registers miss the reset that is low from t = 0, reported 67. A build of the earlier RTL, whose reset stayed closed to cycle 18, reports 6 mismatches at commit bdca2c9 against this table (RST in cycles 8, 17 and 18 of both conversions).

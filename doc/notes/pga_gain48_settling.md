@@ -1,0 +1,43 @@
+# Gain-48 settling from the pnp
+
+This is not solved. The settle bench now takes gain 48 from the real pnp at 25 and 45 C, at the corner's process and supply. The error at the phase-B hold has opposite signs at the two temperatures, 0.09 C at tt and 0.25 C at ss_cold against 0.05 C.
+
+## How the error arises
+
+- At the start of phase B the emitter falls by ΔVBE. The pnp briefly carries more than 1 uA, so the fall is fast at first and then slows to r_e C1. COFF's charge arrives through a plain RC (RO with COFF). The two charges are large (48 ΔVBE and 7 VREF in units of Cu, 2.6 to 2.8 V at OUT) and cancel only in their final values. In the first microsecond their difference drives OUT 80 to 90 mV away from its final value.
+- The gain-48 loop removes that excursion with a closed-loop time constant of about 2.0 us at tt and 2.3 us at ss_cold, read from the tail of OUT in phase B. The virtual ground is held through C2 = 0.5 pF, and the loop crosses at 0.15 MHz with the ADC gate closed (loops.ugf_g48_adc_mhz). After 9.5 us, 1 to 2% of the excursion is left.
+- The sign of the excursion follows temperature. r_e goes as T R_ref, while RO follows R_ref's 0.05 %/K alone, and 48 ΔVBE grows against the fixed 7 VREF. Between 25 and 45 C the balance moves by about 13%.
+
+RO therefore sets only where the zero falls. We moved RO from 178 to 171 kOhm (L 195 to 187) to balance the two temperatures at tt. Moving the discharge switch onto COFF (pga_coff_tail_phase_a.md) did not change phase B.
+
+| RO length, tt | Residual at the B hold, 25 C | 45 C |
+|---|---|---|
+| L 175 | +0.29 mV | -1.34 mV |
+| L 187 | +0.78 mV | -0.78 mV |
+| L 195 (before) | +1.12 mV | -0.38 mV |
+| L 215 | +2.09 mV | +0.71 mV |
+
+The sweep was made with one-off copies of the tt zoom decks of the run at commit c37d7f0, with RO's length edited, which were not kept. Each 1 mV at the hold is 0.116 C at gain 48.
+
+## Results
+
+`signoff sim signoff/cistemp.toml settle noise -j 2` at commit bdca2c9. The errors are in C at the holds. Phase A is settled to within 0.006 mV at every corner.
+
+| Corner | Gain 12 at the corner | Gain 48 at 25 C | Gain 48 at 45 C | Lowest zoomed OUT | settle.error_c |
+|---|---|---|---|---|---|
+| tt | -0.038 | +0.090 | -0.092 | 0.455 V | 0.092 |
+| ss_cold | -0.035 | +0.202 | -0.254 | 0.424 V | 0.254 |
+| ff_hot | -0.062 | +0.023 | -0.027 | 0.476 V | 0.062 |
+
+The locked row `settling` (0.05 C at ss_cold) and the project row `settling_corners` (0.05 C at every corner) are both missed. Gain 12 meets 0.05 C at tt and ss_cold but not at ff_hot.
+
+The error changes sign almost linearly between 25 and 45 C, so most of it falls into the zoomed two-point trim. `signoff sim signoff/cistemp.toml zoom --corner tt` at commit bdca2c9 gives a trim error of 0.0006 C. A reading at a single temperature still carries it.
+
+## Crossing
+
+At ff, 1.6 V and 125 C with res and cap high, gain 12 is 4.2 mV short at the hold (-1.96 C). This is the slow tail of the OTA at that crossing, and the OTA is being reworked for it. Gain 48 there reads +0.34 and -0.27 C at 25 and 45 C. The figures are from `signoff sim signoff/dev_pga.toml settle --corner ff_lowv_hot` at commit bdca2c9, where signoff/dev_pga.toml is a private configuration that includes signoff/cistemp.toml and adds that corner.
+
+## What would fix it
+
+- A gain-48 loop about twice as fast. A closed-loop time constant of 1.2 us at ss_cold leaves under a twentieth of today's residual. That needs the OTA's crossing with the ADC gate closed near 0.3 MHz at gain 48, which is a matter for the OTA.
+- A COFF drive whose charge follows the emitter's fall, for example COFF's bottom plate driven through a pnp biased by a unit current. It was not tried.
