@@ -41,3 +41,18 @@ At ff, 1.6 V and 125 C with res and cap high, gain 12 is 4.2 mV short at the hol
 
 - A gain-48 loop about twice as fast. A closed-loop time constant of 1.2 us at ss_cold leaves under a twentieth of today's residual. That needs the OTA's crossing with the ADC gate closed near 0.3 MHz at gain 48, which is a matter for the OTA.
 - A COFF drive whose charge follows the emitter's fall, for example COFF's bottom plate driven through a pnp biased by a unit current. It was not tried.
+
+## With the doubled-gm OTA
+
+The OTA of doc/notes/fc_gm_doubled.md speeds the input's fall, so COFF's drive was left behind and both temperatures read high. `signoff sim signoff/cistemp.toml settle --corner ss_cold,tt,ff_hot -j 3` on commit e28fbbb (RO at L 187) read +1.68 and +0.96 mV at 25 and 45 C at ss_cold (0.195 C), 0.053 C at tt and 0.008 C at ff_hot. Gain 12 was settled to within 0.004 C at every corner. The same command on copies of that commit with RO's length edited (not kept):
+
+| RO length | ss_cold, 25 C | ss_cold, 45 C | tt, 25 C | tt, 45 C | ff_hot, worst |
+|---|---|---|---|---|---|
+| L 120 | -0.069 C | -0.192 C | -0.014 C | -0.049 C | 0.008 C |
+| L 150 | +0.027 C | -0.081 C | +0.010 C | -0.019 C | 0.004 C |
+| L 155 | +0.046 C | -0.059 C | +0.015 C | -0.013 C | 0.004 C |
+| L 160 | +0.066 C | -0.036 C | +0.020 C | -0.007 C | |
+| L 168 | +0.100 C | +0.003 C | +0.029 C | +0.004 C | |
+| L 187 | +0.195 C | +0.112 C | +0.053 C | +0.034 C | 0.008 C |
+
+The spread between 25 and 45 C at ss_cold stays near 0.105 C whatever RO is, so the best balance leaves about 0.054 C there, just above the 0.05 C row. RO is now L 157 (143 kOhm). The two fixes above still stand, and the OTA has no current left for the first (the channel draws 110.6 uA of the 120 uA allowed at tt).
