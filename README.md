@@ -49,7 +49,7 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Every figure below is from the schematic netlists (no block is drawn yet), simulated with the kit's models by signoff. Rows not met, and parts not built, are listed in signoff/pending.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every channel figure below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist). Rows not met, and parts not built, are listed in signoff/pending.
 
 <!-- results begin -->
 Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit d3fc83e (.ci/run on a clean clone, 2026-12-20, SIGNOFF OPEN).
@@ -107,23 +107,27 @@ The whole-channel run misses its budget by 43%. Of its 68 s of analysis, 47 s is
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, generated from xschem/src/CELL.net by tools/sch_from_net.tcl |
-| spice/ | hand-written levels above the leaves: cistemp_bias, cistemp_pga, cistemp_core, cistemp and the sequencer's d_cosim link |
+| spice/ | hand-written levels above the leaves: cistemp_bias, cistemp_dem, cistemp_pga, cistemp_core, cistemp and the sequencer's d_cosim link |
+| layout/ | Magic Tcl script of the drawn DEM unit array (`make layout` writes build/layout/cistemp_demarray.gds) |
 | rtl/ | sequencer RTL and its d_cosim wrapper |
 | benches/ | ngspice decks and the Tcl drivers of the command benches; fc_loop.sp and bias_loop.sp are block-level loop benches used while designing, which loops.sp replaces in sign-off |
 | tcl/ | record reading, rotation average and two-point trim (package cistemp::post) |
-| tests/ | Tcl tests, with their records in tests/cases |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | sequencer table, design review table and design notes |
+| tests/ | Tcl tests, with their records in tests/cases, and the planted faults in tests/faults |
+| tools/ | schematic generator, README results copy, the layout picture and the crossings run |
+| signoff/ | sign-off configurations (the channel and the drawn array), the locked limits and the pending list |
+| doc/ | sequencer table, design review table, crossings record, layout picture and design notes |
 
 ## Tools
 
-The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Verilator, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. The sky130A kit is read from PDK_ROOT. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync) and stops if a tool that no registry serves is missing.
+The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Verilator, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. The sky130A kit is read from PDK_ROOT. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync) and stops if a tool that no registry serves is missing.
 
 ## Use
 
 ```
 make          # netlists, the sequencer library, and one DEM rotation of the whole channel at tt, with its reading in C
 make check    # the Tcl tests, then signoff run on every configuration in signoff/, then the pending list
+make layout   # the drawn DEM unit array, from layout/cistemp_demarray.tcl into build/layout
+make crossings  # each block's shortest bench at the crossings of process, supply, temperature and passives, into doc/crossings.md
 ```
 
 `signoff sim signoff/cistemp.toml BENCH --corner tt` runs one bench at one corner while designing.
