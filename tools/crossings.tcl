@@ -62,6 +62,9 @@ foreach group $groups {
     set present {}
     set missing {}
     set text [exec cat $config]
+    if {[regexp {include = "([^"]+)"} $text -> included] && [file exists $included]} {
+        append text \n [exec cat $included]
+    }
     foreach bench $benches {
         if {[regexp "name = \"[lindex $bench 0]\"" $text]} { lappend present $bench } else { lappend missing $bench }
     }
