@@ -10,11 +10,11 @@ The tail carries 36 uA (18 units of the 2 uA pfet bias diode) into a pfet_01v8_l
 |---|---|---|---|
 | input pair | M11, M12 pfet_01v8_lvt | W 400, L 1 | gm/Id near weak inversion, and A0 at the ends of the span |
 | tail | M10 pfet_01v8 | W 36, L 2 | 18 units of M2 |
-| sinks | M13, M14 nfet_01v8 | W 200, L 2, 20 fingers | 20 fingers of the reference M8 |
+| sinks | M13, M14 nfet_01v8 | W 200, L 1, 20 fingers | 20 fingers of the reference M8 |
 | sink degeneration | R4, R5 res_high_po | 2 kOhm | R3 (40 kOhm) divided by 20, 80 mV at 40 uA |
-| sink reference | M7 (2 uA from VBP), M8, R3 | W 10, L 2 | tail and sinks both follow VBP |
+| sink reference | M7 (2 uA from VBP), M8, R3 | W 10, L 1 | tail and sinks both follow VBP |
 | nfet cascodes | M15, M16 nfet_01v8_lvt | W 80, L 1 | weak inversion, saturated at OUT = VREF |
-| nfet cascode bias | M3 (1 uA), M4 W 3.6, L 1, R1 150 kOhm | | FL and FR at 0.20 to 0.22 V |
+| nfet cascode bias | M3 (1 uA), M4 W 0.6, L 1, R1 60 kOhm | | FL and FR at 0.17 to 0.23 V |
 | pfet cascodes | M17, M18 pfet_01v8_lvt, own well | W 240, L 1 | L 1 raises the source-gate voltage at ff and 125 C, see below |
 | pfet cascode bias | M5 (1 uA), M6 W 10.8, L 1, own well, R2 150 kOhm | | mirror at 0.16 to 0.17 V |
 | mirror | M19, M20 pfet_01v8 | W 240, L 1 | weak inversion in 0.16 V |
@@ -22,13 +22,13 @@ The tail carries 36 uA (18 units of the 2 uA pfet bias diode) into a pfet_01v8_l
 | pfet booster | M40 1 uA, M41/M42 W 2 L 8, M43/M44 lvt W 12 L 6 | | loads saturated in the 0.35 V above BP at ff and 125 C |
 | compensation | C1 0.5 pF on BN, C2 0.6 pF on BP, C3 1 pF on OUT | | see below |
 
-The cascode bias lines use a diode of the cascode's own current density on a res_high_po resistor of the bias block's segment. The resistor's drop is a fixed fraction of VREF at every corner, because the 1 uA follows VREF over the 350 kOhm bias resistor. The narrow nfet diode needs 55 to 70 mV more gate voltage than its wide cascode, and the pfet diode 15 to 25 mV more, which R1 and R2 allow for.
+The cascode bias lines use a diode on a res_high_po resistor of the bias block's segment. The pfet diode has the cascode's own current density, and the nfet diode about five times it, so that the gate step rather than R1 sets most of the fold level. The resistor's drop is a fixed fraction of VREF at every corner, because the 1 uA follows VREF over the 350 kOhm bias resistor. The pfet diode needs 15 to 25 mV more gate voltage than its wide cascode, which R2 allows for.
 
 The sink degeneration is what keeps the noise down. The kit's nfet models give a sink that saturates within 0.2 V about 2.5 times 2qI of drain noise (see noise_ota_white.md). 80 mV across res_high_po gives 4kT/R, which is 0.85 times 2qI at 125 C, and it suppresses the transistor's own noise by (1 + g_m R) squared.
 
 ## Figures
 
-All figures are from the commit 8490a48 circuit (later commits change only comments and notes). The commands were run from the worktree after `make build`.
+The sinks, M4 and R1 were later changed for A0 at res high and 125 C (see fc_fold_level_res_corner.md). The tables below are for the commit 8490a48 circuit (later commits change only comments and notes). The commands were run from the worktree after `make build`.
 
 `signoff sim signoff/cistemp.toml fc_gain --corner tt,ss_cold,ff_hot` (one copy, idd includes its own 2 uA bias source):
 
