@@ -24,7 +24,7 @@ A plain cut of R1 does not help. At ff_hot the sinks then approach triode, and A
 
 ## Figures
 
-All from the worktree after `make build`, with the change in this commit. Crossing corners from the private configuration described in doc/crossings.md.
+All from the worktree after `make build`, with the change in this commit. The crossing corners are those of doc/crossings.md, run from a private configuration (signoff/dev_cross.toml, not committed) that includes signoff/cistemp.toml and adds them.
 
 `signoff sim signoff/dev_cross.toml fc_gain --corner tt,ss_cold,ff_hot,ss_cold_plow,ss_hot_lowv,ss_hot_plow,ff_hot_lowv,ff_hot_phigh,ff_cold_phigh -j 2`:
 
