@@ -91,7 +91,7 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit d3
 
 Every transistor row of the channel is met but one (CI run of commit aebe3e1). Settling reads 0.0534 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md). The project row settling_corners misses on the same figure.
 
-The crossings run outside CI (doc/crossings.md) found two more cases, both at 125 C with res and cap high. Gain 12 settles 0.6 to 0.8 mV short at 1.6 V, and the OTA's open-loop gain at OUT = VREF falls to 87 to 95 dB. Both stand in signoff/pending with their figures.
+The crossings run outside CI (doc/crossings.md) found two more cases at 125 C with res and cap high. The OTA's open-loop gain at OUT = VREF fell to 87 dB, and the OTA's fold level was mended (doc/notes/fc_fold_level_res_corner.md). Gain 12 still settles 0.6 to 0.8 mV short at 1.6 V there, which stands in signoff/pending with its figures.
 
 The real-number model, the sequencer's own bench, reset test and flow, the planted faults that go with them and the datasheet are not built yet. All of these stand in signoff/pending, which `make check` prints. The leaf schematics are still generated from xschem/src rather than drawn (doc/design_review.rst, last row).
 

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by tools/crossings.tcl (`make crossings`) on 2026-12-20 from commit 4b11869. Each block's shortest bench runs once at the crossings below, outside CI, with `signoff sim`. The figures and verdicts are copied as signoff printed them, failures too. A row's limit is judged here at every crossing, including rows that the sign-off holds at fewer corners.
+Written by tools/crossings.tcl (`make crossings`) on 2026-12-21 from commit 29ef704. Each block's shortest bench runs once at the crossings below, outside CI, with `signoff sim`. The figures and verdicts are copied as signoff printed them, failures too. A row's limit is judged here at every crossing, including rows that the sign-off holds at fewer corners.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -30,27 +30,27 @@ Command: `signoff sim build/crossings/cistemp_crossings.toml startup loops mux_s
 Figures:
 
 ```
-function ss_cold: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34427..0.34891, vout_b=0.85221..0.85687, idd_avg=-9.9363e-05, idd_ua=99.363, reading_mv=507.96, reading_c=-36.924, reading_stopped_c=-36.924, error_pct=1.3193
-function ss_cold_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34847..0.34863, vout_b=0.85647..0.85663, idd_avg=-0.00013144, idd_ua=131.44, reading_mv=508, reading_c=-36.906, reading_stopped_c=-36.907, error_pct=1.3269
-function ss_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34887..0.35212, vout_b=1.2209..1.2242, idd_avg=-9.3046e-05, idd_ua=93.046, reading_mv=872.01, reading_c=132.38, reading_stopped_c=132.38, error_pct=1.8528
-function ss_hot_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34858..0.34876, vout_b=1.2225..1.2227, idd_avg=-0.0001231, idd_ua=123.1, reading_mv=873.97, reading_c=133.29, reading_stopped_c=133.28, error_pct=2.0815
-function ff_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34868..0.349, vout_b=1.2235..1.2238, idd_avg=-0.00011871, idd_ua=118.71, reading_mv=874.81, reading_c=133.68, reading_stopped_c=133.68, error_pct=2.1804
-function ff_hot_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34894..0.35373, vout_b=1.2214..1.2263, idd_avg=-8.9704e-05, idd_ua=89.704, reading_mv=872.43, reading_c=132.57, reading_stopped_c=132.58, error_pct=1.9021
-function ff_cold_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34782..0.3488, vout_b=0.85644..0.85743, idd_avg=-9.6142e-05, idd_ua=96.142, reading_mv=508.63, reading_c=-36.611, reading_stopped_c=-36.611, error_pct=1.4536
-settle ss_cold: phase_a_wide_mv=0, phase_b_wide_mv=-0.0034, error_wide_c=-0.0016, phase_a_zoom_25_mv=-0.0017, phase_b_zoom_25_mv=0.4579, error_zoom_25_c=0.0534, phase_a_zoom_45_mv=-0.002, phase_b_zoom_45_mv=-0.4329, error_zoom_45_c=-0.0501, out48_min_v=0.4699, error_c=0.0534
-settle ss_cold_plow: phase_a_wide_mv=-0.0003, phase_b_wide_mv=-0.0003, error_wide_c=0, phase_a_zoom_25_mv=-0.0001, phase_b_zoom_25_mv=0.0047, error_zoom_25_c=0.0006, phase_a_zoom_45_mv=-0.0002, phase_b_zoom_45_mv=-0.0219, error_zoom_45_c=-0.0025, out48_min_v=0.4848, error_c=0.0025
-settle ss_hot_lowv: phase_a_wide_mv=0.0001, phase_b_wide_mv=-0.58, error_wide_c=-0.2698, phase_a_zoom_25_mv=-0.0017, phase_b_zoom_25_mv=0.4579, error_zoom_25_c=0.0534, phase_a_zoom_45_mv=-0.002, phase_b_zoom_45_mv=-0.4329, error_zoom_45_c=-0.0501, out48_min_v=0.4699, error_c=0.2698
-settle ss_hot_plow: phase_a_wide_mv=0, phase_b_wide_mv=-0.008, error_wide_c=-0.0037, phase_a_zoom_25_mv=-0.0001, phase_b_zoom_25_mv=0.0047, error_zoom_25_c=0.0006, phase_a_zoom_45_mv=-0.0002, phase_b_zoom_45_mv=-0.0219, error_zoom_45_c=-0.0025, out48_min_v=0.4848, error_c=0.0037
-settle ff_hot_lowv: phase_a_wide_mv=-0, phase_b_wide_mv=-0.01, error_wide_c=-0.0047, phase_a_zoom_25_mv=-0.0002, phase_b_zoom_25_mv=0.0181, error_zoom_25_c=0.0021, phase_a_zoom_45_mv=-0.0002, phase_b_zoom_45_mv=-0.0286, error_zoom_45_c=-0.0033, out48_min_v=0.4963, error_c=0.0047
-settle ff_hot_phigh: phase_a_wide_mv=-0.0001, phase_b_wide_mv=-0.83, error_wide_c=-0.3859, phase_a_zoom_25_mv=-0.0018, phase_b_zoom_25_mv=0.9729, error_zoom_25_c=0.1133, phase_a_zoom_45_mv=-0.0021, phase_b_zoom_45_mv=-0.2664, error_zoom_45_c=-0.0307, out48_min_v=0.4611, error_c=0.3859
-settle ff_cold_phigh: phase_a_wide_mv=-0.0001, phase_b_wide_mv=-0.0037, error_wide_c=-0.0017, phase_a_zoom_25_mv=-0.0018, phase_b_zoom_25_mv=0.9729, error_zoom_25_c=0.1133, phase_a_zoom_45_mv=-0.0021, phase_b_zoom_45_mv=-0.2664, error_zoom_45_c=-0.0307, out48_min_v=0.4611, error_c=0.1133
-loops ss_cold: ugf_reset_adc=3.1571e+06, phase_at_reset_adc=-63.724, ugf_reset_open=5.2327e+06, phase_at_reset_open=-63.745, ugf_g12_adc=1.9389e+06, phase_at_g12_adc=-60.81, ugf_g12_open=5.2117e+06, phase_at_g12_open=-77.806, ugf_g48_adc=2.3407e+05, phase_at_g48_adc=-69.251, ugf_g48_open=1.1008e+06, phase_at_g48_open=-57.795, ugf_boost_n=4.7049e+06, phase_at_boost_n=-102.34, ugf_boost_p=1.5547e+06, phase_at_boost_p=-105.13, ugf_bias=1.1575e+06, phase_at_bias=-58.712, pm_reset_adc_deg=116.28, pm_reset_open_deg=116.26, pm_g12_adc_deg=119.19, pm_g12_open_deg=102.19, pm_g48_adc_deg=110.75, pm_g48_open_deg=122.21, pm_boost_n_deg=77.655, pm_boost_p_deg=74.871, ugf_g12_open_mhz=5.2117, ugf_g48_adc_mhz=0.23407, bias_ugf_khz=1157.5, bias_pm_deg=121.29 and 1 more
-loops ss_cold_plow: ugf_reset_adc=6.1314e+06, phase_at_reset_adc=-76.273, ugf_reset_open=9.7657e+06, phase_at_reset_open=-83.923, ugf_g12_adc=3.1398e+06, phase_at_g12_adc=-64.476, ugf_g12_open=8.1871e+06, phase_at_g12_open=-87.401, ugf_g48_adc=3.8407e+05, phase_at_g48_adc=-67.877, ugf_g48_open=1.7468e+06, phase_at_g48_open=-59.661, ugf_boost_n=5.639e+06, phase_at_boost_n=-102, ugf_boost_p=1.8993e+06, phase_at_boost_p=-108.56, ugf_bias=1.5136e+06, phase_at_bias=-65.516, pm_reset_adc_deg=103.73, pm_reset_open_deg=96.077, pm_g12_adc_deg=115.52, pm_g12_open_deg=92.599, pm_g48_adc_deg=112.12, pm_g48_open_deg=120.34, pm_boost_n_deg=77.999, pm_boost_p_deg=71.438, ugf_g12_open_mhz=8.1871, ugf_g48_adc_mhz=0.38407, bias_ugf_khz=1513.6, bias_pm_deg=114.48 and 1 more
-loops ss_hot_lowv: ugf_reset_adc=1.8715e+06, phase_at_reset_adc=-63.951, ugf_reset_open=2.7332e+06, phase_at_reset_open=-58.581, ugf_g12_adc=1.5843e+06, phase_at_g12_adc=-67.394, ugf_g12_open=4.0113e+06, phase_at_g12_open=-82.515, ugf_g48_adc=2.2782e+05, phase_at_g48_adc=-62.097, ugf_g48_open=9.6564e+05, phase_at_g48_open=-65.266, ugf_boost_n=3.3917e+06, phase_at_boost_n=-99.043, ugf_boost_p=1.1101e+06, phase_at_boost_p=-107.12, ugf_bias=5.1324e+05, phase_at_bias=-54.214, pm_reset_adc_deg=116.05, pm_reset_open_deg=121.42, pm_g12_adc_deg=112.61, pm_g12_open_deg=97.485, pm_g48_adc_deg=117.9, pm_g48_open_deg=114.73, pm_boost_n_deg=80.957, pm_boost_p_deg=72.876, ugf_g12_open_mhz=4.0113, ugf_g48_adc_mhz=0.22782, bias_ugf_khz=513.24, bias_pm_deg=125.79 and 1 more
-loops ss_hot_plow: ugf_reset_adc=3.223e+06, phase_at_reset_adc=-71.009, ugf_reset_open=5.0161e+06, phase_at_reset_open=-71.459, ugf_g12_adc=2.4755e+06, phase_at_g12_adc=-70.336, ugf_g12_open=6.2034e+06, phase_at_g12_open=-92.541, ugf_g48_adc=3.478e+05, phase_at_g48_adc=-62.562, ugf_g48_open=1.4487e+06, phase_at_g48_open=-66.272, ugf_boost_n=3.821e+06, phase_at_boost_n=-97.016, ugf_boost_p=1.3354e+06, phase_at_boost_p=-110.17, ugf_bias=7.7547e+05, phase_at_bias=-60.661, pm_reset_adc_deg=108.99, pm_reset_open_deg=108.54, pm_g12_adc_deg=109.66, pm_g12_open_deg=87.459, pm_g48_adc_deg=117.44, pm_g48_open_deg=113.73, pm_boost_n_deg=82.984, pm_boost_p_deg=69.826, ugf_g12_open_mhz=6.2034, ugf_g48_adc_mhz=0.3478, bias_ugf_khz=775.47, bias_pm_deg=119.34 and 1 more
-loops ff_hot_lowv: ugf_reset_adc=2.6572e+06, phase_at_reset_adc=-66.9, ugf_reset_open=3.6686e+06, phase_at_reset_open=-62.248, ugf_g12_adc=2.213e+06, phase_at_g12_adc=-69.105, ugf_g12_open=5.3956e+06, phase_at_g12_open=-85.168, ugf_g48_adc=3.0785e+05, phase_at_g48_adc=-64.166, ugf_g48_open=1.3084e+06, phase_at_g48_open=-65.704, ugf_boost_n=3.9353e+06, phase_at_boost_n=-98.68, ugf_boost_p=1.3536e+06, phase_at_boost_p=-111.06, ugf_bias=7.5622e+05, phase_at_bias=-60.318, pm_reset_adc_deg=113.1, pm_reset_open_deg=117.75, pm_g12_adc_deg=110.89, pm_g12_open_deg=94.832, pm_g48_adc_deg=115.83, pm_g48_open_deg=114.3, pm_boost_n_deg=81.32, pm_boost_p_deg=68.939, ugf_g12_open_mhz=5.3956, ugf_g48_adc_mhz=0.30785, bias_ugf_khz=756.22, bias_pm_deg=119.68 and 1 more
-loops ff_hot_phigh: ugf_reset_adc=1.5465e+06, phase_at_reset_adc=-62.027, ugf_reset_open=2.0119e+06, phase_at_reset_open=-55.254, ugf_g12_adc=1.4222e+06, phase_at_g12_adc=-66.625, ugf_g12_open=3.4769e+06, phase_at_g12_open=-77.505, ugf_g48_adc=2.0079e+05, phase_at_g48_adc=-63.761, ugf_g48_open=8.7161e+05, phase_at_g48_open=-64.895, ugf_boost_n=3.5058e+06, phase_at_boost_n=-100.92, ugf_boost_p=1.126e+06, phase_at_boost_p=-108.2, ugf_bias=4.9933e+05, phase_at_bias=-53.826, pm_reset_adc_deg=117.97, pm_reset_open_deg=124.75, pm_g12_adc_deg=113.38, pm_g12_open_deg=102.5, pm_g48_adc_deg=116.24, pm_g48_open_deg=115.1, pm_boost_n_deg=79.079, pm_boost_p_deg=71.796, ugf_g12_open_mhz=3.4769, ugf_g48_adc_mhz=0.20079, bias_ugf_khz=499.33, bias_pm_deg=126.17 and 1 more
-loops ff_cold_phigh: ugf_reset_adc=1.8706e+06, phase_at_reset_adc=-61.924, ugf_reset_open=2.2727e+06, phase_at_reset_open=-54.676, ugf_g12_adc=1.6986e+06, phase_at_g12_adc=-58.77, ugf_g12_open=4.5798e+06, phase_at_g12_open=-71.854, ugf_g48_adc=2.0847e+05, phase_at_g48_adc=-72.38, ugf_g48_open=9.4452e+05, phase_at_g48_open=-56.621, ugf_boost_n=4.8659e+06, phase_at_boost_n=-103.65, ugf_boost_p=1.6146e+06, phase_at_boost_p=-107.23, ugf_bias=1.1782e+06, phase_at_bias=-59.174, pm_reset_adc_deg=118.08, pm_reset_open_deg=125.32, pm_g12_adc_deg=121.23, pm_g12_open_deg=108.15, pm_g48_adc_deg=107.62, pm_g48_open_deg=123.38, pm_boost_n_deg=76.353, pm_boost_p_deg=72.768, ugf_g12_open_mhz=4.5798, ugf_g48_adc_mhz=0.20847, bias_ugf_khz=1178.2, bias_pm_deg=120.83 and 1 more
+function ss_cold: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34348..0.34891, vout_b=0.85142..0.85687, idd_avg=-9.91e-05, idd_ua=99.1, reading_mv=507.96, reading_c=-36.925, reading_stopped_c=-36.925, error_pct=1.3191
+function ss_cold_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34847..0.34863, vout_b=0.85646..0.85662, idd_avg=-0.00013118, idd_ua=131.18, reading_mv=508, reading_c=-36.906, reading_stopped_c=-36.907, error_pct=1.3269
+function ss_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34887..0.35211, vout_b=1.2209..1.2242, idd_avg=-9.3065e-05, idd_ua=93.065, reading_mv=872.02, reading_c=132.38, reading_stopped_c=132.38, error_pct=1.8539
+function ss_hot_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34859..0.34877, vout_b=1.2226..1.2227, idd_avg=-0.00012353, idd_ua=123.53, reading_mv=873.98, reading_c=133.29, reading_stopped_c=133.29, error_pct=2.0833
+function ff_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34867..0.34899, vout_b=1.2235..1.2238, idd_avg=-0.00011848, idd_ua=118.48, reading_mv=874.81, reading_c=133.68, reading_stopped_c=133.68, error_pct=2.18
+function ff_hot_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34893..0.3537, vout_b=1.2214..1.2263, idd_avg=-8.9308e-05, idd_ua=89.308, reading_mv=872.42, reading_c=132.57, reading_stopped_c=132.57, error_pct=1.9015
+function ff_cold_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.3478..0.3488, vout_b=0.85642..0.85742, idd_avg=-9.5562e-05, idd_ua=95.562, reading_mv=508.63, reading_c=-36.613, reading_stopped_c=-36.613, error_pct=1.4526
+settle ss_cold: phase_a_wide_mv=-0.0001, phase_b_wide_mv=-0.0032, error_wide_c=-0.0014, phase_a_zoom_25_mv=-0.0016, phase_b_zoom_25_mv=0.4588, error_zoom_25_c=0.0535, phase_a_zoom_45_mv=-0.0019, phase_b_zoom_45_mv=-0.4333, error_zoom_45_c=-0.0502, out48_min_v=0.4663, error_c=0.0535
+settle ss_cold_plow: phase_a_wide_mv=-0.0002, phase_b_wide_mv=-0.0001, error_wide_c=0, phase_a_zoom_25_mv=-0.0002, phase_b_zoom_25_mv=0.0044, error_zoom_25_c=0.0005, phase_a_zoom_45_mv=-0.0002, phase_b_zoom_45_mv=-0.0223, error_zoom_45_c=-0.0026, out48_min_v=0.4824, error_c=0.0026
+settle ss_hot_lowv: phase_a_wide_mv=-0.0001, phase_b_wide_mv=-0.58, error_wide_c=-0.2697, phase_a_zoom_25_mv=-0.0016, phase_b_zoom_25_mv=0.4588, error_zoom_25_c=0.0535, phase_a_zoom_45_mv=-0.0019, phase_b_zoom_45_mv=-0.4333, error_zoom_45_c=-0.0502, out48_min_v=0.4663, error_c=0.2697
+settle ss_hot_plow: phase_a_wide_mv=-0.0001, phase_b_wide_mv=-0.006, error_wide_c=-0.0027, phase_a_zoom_25_mv=-0.0002, phase_b_zoom_25_mv=0.0044, error_zoom_25_c=0.0005, phase_a_zoom_45_mv=-0.0002, phase_b_zoom_45_mv=-0.0223, error_zoom_45_c=-0.0026, out48_min_v=0.4824, error_c=0.0027
+settle ff_hot_lowv: phase_a_wide_mv=-0, phase_b_wide_mv=-0.009, error_wide_c=-0.0042, phase_a_zoom_25_mv=-0.0002, phase_b_zoom_25_mv=0.0181, error_zoom_25_c=0.0021, phase_a_zoom_45_mv=-0.0002, phase_b_zoom_45_mv=-0.0291, error_zoom_45_c=-0.0034, out48_min_v=0.4964, error_c=0.0042
+settle ff_hot_phigh: phase_a_wide_mv=-0.0001, phase_b_wide_mv=-0.831, error_wide_c=-0.3864, phase_a_zoom_25_mv=-0.0018, phase_b_zoom_25_mv=0.9783, error_zoom_25_c=0.1139, phase_a_zoom_45_mv=-0.0021, phase_b_zoom_45_mv=-0.2694, error_zoom_45_c=-0.0311, out48_min_v=0.4657, error_c=0.3864
+settle ff_cold_phigh: phase_a_wide_mv=0, phase_b_wide_mv=-0.0037, error_wide_c=-0.0017, phase_a_zoom_25_mv=-0.0018, phase_b_zoom_25_mv=0.9783, error_zoom_25_c=0.1139, phase_a_zoom_45_mv=-0.0021, phase_b_zoom_45_mv=-0.2694, error_zoom_45_c=-0.0311, out48_min_v=0.4657, error_c=0.1139
+loops ss_cold: ugf_reset_adc=3.0891e+06, phase_at_reset_adc=-63.327, ugf_reset_open=4.9237e+06, phase_at_reset_open=-61.016, ugf_g12_adc=1.9239e+06, phase_at_g12_adc=-60.85, ugf_g12_open=4.9929e+06, phase_at_g12_open=-75.832, ugf_g48_adc=2.3347e+05, phase_at_g48_adc=-69.321, ugf_g48_open=1.0952e+06, phase_at_g48_open=-57.802, ugf_boost_n=4.7044e+06, phase_at_boost_n=-103.58, ugf_boost_p=1.5553e+06, phase_at_boost_p=-105.15, ugf_bias=1.1576e+06, phase_at_bias=-58.712, pm_reset_adc_deg=116.67, pm_reset_open_deg=118.98, pm_g12_adc_deg=119.15, pm_g12_open_deg=104.17, pm_g48_adc_deg=110.68, pm_g48_open_deg=122.2, pm_boost_n_deg=76.418, pm_boost_p_deg=74.849, ugf_g12_open_mhz=4.9929, ugf_g48_adc_mhz=0.23347, bias_ugf_khz=1157.6, bias_pm_deg=121.29 and 1 more
+loops ss_cold_plow: ugf_reset_adc=5.8188e+06, phase_at_reset_adc=-73.912, ugf_reset_open=1.7322e+06, phase_at_reset_open=-30.561, ugf_g12_adc=3.1026e+06, phase_at_g12_adc=-64.413, ugf_g12_open=7.7006e+06, phase_at_g12_open=-83.003, ugf_g48_adc=3.8351e+05, phase_at_g48_adc=-67.913, ugf_g48_open=1.7388e+06, phase_at_g48_open=-59.618, ugf_boost_n=5.6303e+06, phase_at_boost_n=-106.02, ugf_boost_p=1.9019e+06, phase_at_boost_p=-108.6, ugf_bias=1.5137e+06, phase_at_bias=-65.516, pm_reset_adc_deg=106.09, pm_reset_open_deg=149.44, pm_g12_adc_deg=115.59, pm_g12_open_deg=96.997, pm_g48_adc_deg=112.09, pm_g48_open_deg=120.38, pm_boost_n_deg=73.985, pm_boost_p_deg=71.398, ugf_g12_open_mhz=7.7006, ugf_g48_adc_mhz=0.38351, bias_ugf_khz=1513.7, bias_pm_deg=114.48 and 1 more
+loops ss_hot_lowv: ugf_reset_adc=1.8177e+06, phase_at_reset_adc=-63.399, ugf_reset_open=2.5254e+06, phase_at_reset_open=-56.612, ugf_g12_adc=1.5673e+06, phase_at_g12_adc=-67.128, ugf_g12_open=3.7596e+06, phase_at_g12_open=-78.295, ugf_g48_adc=2.2823e+05, phase_at_g48_adc=-62.051, ugf_g48_open=9.6435e+05, phase_at_g48_open=-65.135, ugf_boost_n=3.4067e+06, phase_at_boost_n=-102.77, ugf_boost_p=1.111e+06, phase_at_boost_p=-107.15, ugf_bias=5.1325e+05, phase_at_bias=-54.213, pm_reset_adc_deg=116.6, pm_reset_open_deg=123.39, pm_g12_adc_deg=112.87, pm_g12_open_deg=101.7, pm_g48_adc_deg=117.95, pm_g48_open_deg=114.87, pm_boost_n_deg=77.23, pm_boost_p_deg=72.851, ugf_g12_open_mhz=3.7596, ugf_g48_adc_mhz=0.22823, bias_ugf_khz=513.25, bias_pm_deg=125.79 and 1 more
+loops ss_hot_plow: ugf_reset_adc=3.0554e+06, phase_at_reset_adc=-69.049, ugf_reset_open=4.3997e+06, phase_at_reset_open=-64.589, ugf_g12_adc=2.4328e+06, phase_at_g12_adc=-69.444, ugf_g12_open=5.7256e+06, phase_at_g12_open=-84.026, ugf_g48_adc=3.4988e+05, phase_at_g48_adc=-62.389, ugf_g48_open=1.453e+06, phase_at_g48_open=-65.913, ugf_boost_n=4.0221e+06, phase_at_boost_n=-104.79, ugf_boost_p=1.3384e+06, phase_at_boost_p=-110.32, ugf_bias=7.755e+05, phase_at_bias=-60.661, pm_reset_adc_deg=110.95, pm_reset_open_deg=115.41, pm_g12_adc_deg=110.56, pm_g12_open_deg=95.974, pm_g48_adc_deg=117.61, pm_g48_open_deg=114.09, pm_boost_n_deg=75.214, pm_boost_p_deg=69.678, ugf_g12_open_mhz=5.7256, ugf_g48_adc_mhz=0.34988, bias_ugf_khz=775.5, bias_pm_deg=119.34 and 1 more
+loops ff_hot_lowv: ugf_reset_adc=2.5763e+06, phase_at_reset_adc=-66.285, ugf_reset_open=3.4051e+06, phase_at_reset_open=-60.344, ugf_g12_adc=2.1834e+06, phase_at_g12_adc=-68.91, ugf_g12_open=4.9915e+06, phase_at_g12_open=-80.575, ugf_g48_adc=3.0789e+05, phase_at_g48_adc=-64.157, ugf_g48_open=1.3037e+06, phase_at_g48_open=-65.59, ugf_boost_n=3.9494e+06, phase_at_boost_n=-103.22, ugf_boost_p=1.3557e+06, phase_at_boost_p=-111.13, ugf_bias=7.5625e+05, phase_at_bias=-60.318, pm_reset_adc_deg=113.71, pm_reset_open_deg=119.66, pm_g12_adc_deg=111.09, pm_g12_open_deg=99.425, pm_g48_adc_deg=115.84, pm_g48_open_deg=114.41, pm_boost_n_deg=76.78, pm_boost_p_deg=68.867, ugf_g12_open_mhz=4.9915, ugf_g48_adc_mhz=0.30789, bias_ugf_khz=756.25, bias_pm_deg=119.68 and 1 more
+loops ff_hot_phigh: ugf_reset_adc=1.5262e+06, phase_at_reset_adc=-62.034, ugf_reset_open=1.9498e+06, phase_at_reset_open=-55.063, ugf_g12_adc=1.4076e+06, phase_at_g12_adc=-66.737, ugf_g12_open=3.2933e+06, phase_at_g12_open=-75.616, ugf_g48_adc=2.003e+05, phase_at_g48_adc=-63.821, ugf_g48_open=8.6692e+05, phase_at_g48_open=-64.924, ugf_boost_n=3.3627e+06, phase_at_boost_n=-101.51, ugf_boost_p=1.1262e+06, phase_at_boost_p=-108.21, ugf_bias=4.9935e+05, phase_at_bias=-53.826, pm_reset_adc_deg=117.97, pm_reset_open_deg=124.94, pm_g12_adc_deg=113.26, pm_g12_open_deg=104.38, pm_g48_adc_deg=116.18, pm_g48_open_deg=115.08, pm_boost_n_deg=78.49, pm_boost_p_deg=71.788, ugf_g12_open_mhz=3.2933, ugf_g48_adc_mhz=0.2003, bias_ugf_khz=499.35, bias_pm_deg=126.17 and 1 more
+loops ff_cold_phigh: ugf_reset_adc=1.8543e+06, phase_at_reset_adc=-62.08, ugf_reset_open=2.2383e+06, phase_at_reset_open=-54.857, ugf_g12_adc=1.6823e+06, phase_at_g12_adc=-58.885, ugf_g12_open=4.4278e+06, phase_at_g12_open=-71.119, ugf_g48_adc=2.0725e+05, phase_at_g48_adc=-72.544, ugf_g48_open=9.3349e+05, phase_at_g48_open=-56.659, ugf_boost_n=4.7657e+06, phase_at_boost_n=-102.95, ugf_boost_p=1.6142e+06, phase_at_boost_p=-107.24, ugf_bias=1.1782e+06, phase_at_bias=-59.174, pm_reset_adc_deg=117.92, pm_reset_open_deg=125.14, pm_g12_adc_deg=121.12, pm_g12_open_deg=108.88, pm_g48_adc_deg=107.46, pm_g48_open_deg=123.34, pm_boost_n_deg=77.05, pm_boost_p_deg=72.76, ugf_g12_open_mhz=4.4278, ugf_g48_adc_mhz=0.20725, bias_ugf_khz=1178.2, bias_pm_deg=120.83 and 1 more
 startup ss_cold: unit_early=9.2425e-07, time_us=7.3068, unit_ua=0.92425, idd_ua=12.154, vbp_v=0.35671, vbc_v=0.15935
 startup ss_cold_plow: unit_early=1.2336e-06, time_us=4.9402, unit_ua=1.2336, idd_ua=16.18, vbp_v=0.33776, vbc_v=0.1468
 startup ss_hot_lowv: unit_early=8.461e-07, time_us=7.355, unit_ua=0.8461, idd_ua=11.254, vbp_v=0.6163, vbc_v=0.43103
@@ -65,37 +65,37 @@ mux_switch ss_hot_plow: drop_force_v=0.016609, ron_sense_kohm=2.0721, leak_na=0.
 mux_switch ff_hot_lowv: drop_force_v=0.011973, ron_sense_kohm=1.4933, leak_na=0.15507
 mux_switch ff_hot_phigh: drop_force_v=0.011973, ron_sense_kohm=1.4933, leak_na=0.13003
 mux_switch ff_cold_phigh: drop_force_v=0.012489, ron_sense_kohm=1.549, leak_na=0.0025696
-fc_kick ss_cold: out_before_down=0.35, out_settled_down=0.525, out_settled_up=0.35003, vref_level=0.35, vg_low=0.28485, vg_high=0.41561, settle_down=1.7047e-05, settle_up=3.2175e-05, residue_down=0.00057708, residue_up=0.00067224, kick_down_mv=65.15, kick_up_mv=65.609, out_step_mv=175, recovery_down_us=7.0465, recovery_up_us=7.1749, residue_down_mv=0.57708, residue_up_mv=0.67224, recovery_us=7.1749
-fc_kick ss_cold_plow: out_before_down=0.35, out_settled_down=0.52499, out_settled_up=0.35002, vref_level=0.35, vg_low=0.29048, vg_high=0.40936, settle_down=1.5078e-05, settle_up=3.0154e-05, residue_down=0.00011934, residue_up=0.00013115, kick_down_mv=59.517, kick_up_mv=59.358, out_step_mv=174.99, recovery_down_us=5.0779, recovery_up_us=5.1539, residue_down_mv=0.11934, residue_up_mv=0.13115, recovery_us=5.1539
-fc_kick ss_hot_lowv: out_before_down=0.35005, out_settled_down=0.52521, out_settled_up=0.35041, vref_level=0.35, vg_low=0.28381, vg_high=0.41704, settle_down=1.9132e-05, settle_up=3.2395e-05, residue_down=0.0010996, residue_up=0.0010953, kick_down_mv=66.19, kick_up_mv=67.041, out_step_mv=175.16, recovery_down_us=9.1321, recovery_up_us=7.3947, residue_down_mv=1.0996, residue_up_mv=1.0953, recovery_us=9.1321
-fc_kick ss_hot_plow: out_before_down=0.35006, out_settled_down=0.52527, out_settled_up=0.35052, vref_level=0.35, vg_low=0.28957, vg_high=0.41081, settle_down=1.8158e-05, settle_up=3.0035e-05, residue_down=0.00036084, residue_up=0.00011889, kick_down_mv=60.432, kick_up_mv=60.814, out_step_mv=175.2, recovery_down_us=8.1583, recovery_up_us=5.0351, residue_down_mv=0.36084, residue_up_mv=0.11889, recovery_us=8.1583
-fc_kick ff_hot_lowv: out_before_down=0.35005, out_settled_down=0.52525, out_settled_up=0.3505, vref_level=0.35, vg_low=0.29005, vg_high=0.40992, settle_down=1.8226e-05, settle_up=3.0172e-05, residue_down=0.00039506, residue_up=0.0001557, kick_down_mv=59.945, kick_up_mv=59.92, out_step_mv=175.2, recovery_down_us=8.226, recovery_up_us=5.1716, residue_down_mv=0.39506, residue_up_mv=0.1557, recovery_us=8.226
-fc_kick ff_hot_phigh: out_before_down=0.35004, out_settled_down=0.52519, out_settled_up=0.3504, vref_level=0.35, vg_low=0.28432, vg_high=0.41589, settle_down=1.9332e-05, settle_up=3.2621e-05, residue_down=0.0012615, residue_up=0.0012537, kick_down_mv=65.676, kick_up_mv=65.89, out_step_mv=175.15, recovery_down_us=9.3316, recovery_up_us=7.6212, residue_down_mv=1.2615, residue_up_mv=1.2537, recovery_us=9.3316
-fc_kick ff_cold_phigh: out_before_down=0.35, out_settled_down=0.525, out_settled_up=0.35002, vref_level=0.35, vg_low=0.28483, vg_high=0.4149, settle_down=1.7227e-05, settle_up=3.2335e-05, residue_down=0.00065407, residue_up=0.00074851, kick_down_mv=65.171, kick_up_mv=64.897, out_step_mv=175, recovery_down_us=7.2268, recovery_up_us=7.3354, residue_down_mv=0.65407, residue_up_mv=0.74851, recovery_us=7.3354
-seq_cosim ss_cold: errors=0, cpu_s=1.56
-seq_cosim ss_cold_plow: errors=0, cpu_s=1.56
-seq_cosim ss_hot_lowv: errors=0, cpu_s=1.49
-seq_cosim ss_hot_plow: errors=0, cpu_s=2.29
-seq_cosim ff_hot_lowv: errors=0, cpu_s=1.74
-seq_cosim ff_hot_phigh: errors=0, cpu_s=2.42
-seq_cosim ff_cold_phigh: errors=0, cpu_s=2.05
+fc_kick ss_cold: out_before_down=0.35, out_settled_down=0.52499, out_settled_up=0.35002, vref_level=0.35, vg_low=0.28483, vg_high=0.41559, settle_down=1.7039e-05, settle_up=3.219e-05, residue_down=0.00057303, residue_up=0.00068168, kick_down_mv=65.172, kick_up_mv=65.591, out_step_mv=174.99, recovery_down_us=7.0387, recovery_up_us=7.1905, residue_down_mv=0.57303, residue_up_mv=0.68168, recovery_us=7.1905
+fc_kick ss_cold_plow: out_before_down=0.35, out_settled_down=0.52499, out_settled_up=0.35003, vref_level=0.35, vg_low=0.29054, vg_high=0.40925, settle_down=1.5065e-05, settle_up=3.0174e-05, residue_down=0.00011771, residue_up=0.00013418, kick_down_mv=59.458, kick_up_mv=59.254, out_step_mv=174.99, recovery_down_us=5.0647, recovery_up_us=5.1739, residue_down_mv=0.11771, residue_up_mv=0.13418, recovery_us=5.1739
+fc_kick ss_hot_lowv: out_before_down=0.35005, out_settled_down=0.52521, out_settled_up=0.35041, vref_level=0.35, vg_low=0.28388, vg_high=0.41702, settle_down=1.9105e-05, settle_up=3.2443e-05, residue_down=0.0010714, residue_up=0.0011379, kick_down_mv=66.119, kick_up_mv=67.022, out_step_mv=175.16, recovery_down_us=9.1047, recovery_up_us=7.4434, residue_down_mv=1.0714, residue_up_mv=1.1379, recovery_us=9.1047
+fc_kick ss_hot_plow: out_before_down=0.35007, out_settled_down=0.52528, out_settled_up=0.35053, vref_level=0.35, vg_low=0.28972, vg_high=0.41059, settle_down=1.8141e-05, settle_up=3.0092e-05, residue_down=0.00035173, residue_up=0.00013382, kick_down_mv=60.285, kick_up_mv=60.594, out_step_mv=175.21, recovery_down_us=8.1411, recovery_up_us=5.0916, residue_down_mv=0.35173, residue_up_mv=0.13382, recovery_us=8.1411
+fc_kick ff_hot_lowv: out_before_down=0.35004, out_settled_down=0.52524, out_settled_up=0.3505, vref_level=0.35, vg_low=0.29007, vg_high=0.40989, settle_down=1.8219e-05, settle_up=3.0191e-05, residue_down=0.00038983, residue_up=0.00016145, kick_down_mv=59.934, kick_up_mv=59.892, out_step_mv=175.2, recovery_down_us=8.2191, recovery_up_us=5.191, residue_down_mv=0.38983, residue_up_mv=0.16145, recovery_us=8.2191
+fc_kick ff_hot_phigh: out_before_down=0.35003, out_settled_down=0.52518, out_settled_up=0.35039, vref_level=0.35, vg_low=0.28427, vg_high=0.41579, settle_down=1.9321e-05, settle_up=3.263e-05, residue_down=0.0012477, residue_up=0.0012672, kick_down_mv=65.728, kick_up_mv=65.792, out_step_mv=175.15, recovery_down_us=9.3207, recovery_up_us=7.63, residue_down_mv=1.2477, residue_up_mv=1.2672, recovery_us=9.3207
+fc_kick ff_cold_phigh: out_before_down=0.34999, out_settled_down=0.525, out_settled_up=0.35002, vref_level=0.35, vg_low=0.28473, vg_high=0.41492, settle_down=1.7235e-05, settle_up=3.2339e-05, residue_down=0.00065757, residue_up=0.00075176, kick_down_mv=65.27, kick_up_mv=64.924, out_step_mv=175, recovery_down_us=7.2353, recovery_up_us=7.3395, residue_down_mv=0.65757, residue_up_mv=0.75176, recovery_us=7.3395
+seq_cosim ss_cold: errors=0, cpu_s=1.95
+seq_cosim ss_cold_plow: errors=0, cpu_s=2.25
+seq_cosim ss_hot_lowv: errors=0, cpu_s=1.97
+seq_cosim ss_hot_plow: errors=0, cpu_s=1.46
+seq_cosim ff_hot_lowv: errors=0, cpu_s=2.09
+seq_cosim ff_hot_phigh: errors=0, cpu_s=2.1
+seq_cosim ff_cold_phigh: errors=0, cpu_s=2.23
 ```
 
 Verdicts:
 
 ```
-row function_tt, missed on the schematic: 2.1804 % (at least -2, at most 2) at ff_hot_lowv; 7 values from 1.3193 to 2.1804, 2 outside
-row function_corners, met on the schematic: 2.1804 % (at least -3, at most 3) at ff_hot_lowv; 7 values from 1.3193 to 2.1804
-row settling, missed on the schematic: 0.3859 °C (at most 0.05) at ff_hot_phigh; 7 values from 0.0025 to 0.3859, 4 outside
-row bias_loop_margin, met on the schematic: 114.4839 deg (at least 60) at ss_cold_plow; 7 values from 114.48 to 126.17
-row pga_loop_margin, met on the schematic: 68.9388 deg (at least 60) at ff_hot_lowv; 7 values from 68.939 to 74.871
+row function_tt, missed on the schematic: 2.18 % (at least -2, at most 2) at ff_hot_lowv; 7 values from 1.3191 to 2.18, 2 outside
+row function_corners, met on the schematic: 2.18 % (at least -3, at most 3) at ff_hot_lowv; 7 values from 1.3191 to 2.18
+row settling, missed on the schematic: 0.3864 °C (at most 0.05) at ff_hot_phigh; 7 values from 0.0026 to 0.3864, 4 outside
+row bias_loop_margin, met on the schematic: 114.4838 deg (at least 60) at ss_cold_plow; 7 values from 114.48 to 126.17
+row pga_loop_margin, met on the schematic: 68.8668 deg (at least 60) at ff_hot_lowv; 7 values from 68.867 to 74.849
 row startup, met on the schematic: 7.875 us (at most 20) at ff_hot_phigh; 7 values from 4.665 to 7.875
-row settling_corners, missed on the schematic: 0.3859 °C (at most 0.05) at ff_hot_phigh; 7 values from 0.0025 to 0.3859, 4 outside
+row settling_corners, missed on the schematic: 0.3864 °C (at most 0.05) at ff_hot_phigh; 7 values from 0.0026 to 0.3864, 4 outside
 row mux_sense_ron, met on the schematic: 3.123133 kOhm (at most 30) at ss_cold; 7 values from 1.4933 to 3.1231
 row mux_force_drop, met on the schematic: 0.02518463 V (at most 0.1) at ss_cold; 7 values from 0.011973 to 0.025185
 row mux_leakage, met on the schematic: 0.155065 nA (at most 0.3) at ff_hot_lowv; 7 values from 0.0025696 to 0.15507
-row ota_gain, missed on the schematic: 87.38836 dB (at least 96) at ff_hot_phigh vdd=2.0; 14 values from 87.388 to 106.57, 3 outside
-row ota_kick_recovery, met on the schematic: 9.33165 us (at most 9.5) at ff_hot_phigh; 7 values from 5.1539 to 9.3316
+row ota_gain, met on the schematic: 96.23184 dB (at least 96) at ff_hot_lowv vdd=1.6; 14 values from 96.232 to 107.76
+row ota_kick_recovery, met on the schematic: 9.3207 us (at most 9.5) at ff_hot_phigh; 7 values from 5.1739 to 9.3207
 row sequencer_cosim, met on the schematic: 0 (at most 0) at ss_cold; 7 values from 0 to 0
 Not a sign-off. Schematic of cistemp_miller, cistemp_biascore, cistemp_fc_probe, cistemp_site, cistemp_mux and 6 more; runs in build/crossings/cistemp/spec
 ```
