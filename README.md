@@ -49,29 +49,29 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Every channel figure below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist). Rows not met, and parts not built, are listed in signoff/pending.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every channel figure below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met, and parts not built, are listed in signoff/pending.
 
 <!-- results begin -->
-Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit d3fc83e (.ci/run on a clean clone, 2026-12-20, SIGNOFF OPEN).
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 89297d4 (.ci/run on a clean clone, 2026-12-21, SIGNOFF OPEN; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6387 | % | tt | 1.6387 | 1.6387 | met on the schematic |
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.146 | % | ff_hot | 1.317 | 2.146 | met on the schematic |
-| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1919 | °C | ss_cold | 0.0947 | 0.1919 | met on the schematic |
-| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0143 | °C | ss_cold | 0.001 | 0.0143 | met on the schematic |
-| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0143 | °C | ss_cold | 0.001 | 0.0143 | met on the schematic (stretch) |
-| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.056137 | °C | tt, sigma of 30 samples | 0.056137 | 0.056137 | met on the schematic |
-| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.056137 | °C | tt, sigma of 30 samples | 0.056137 | 0.056137 | met on the schematic (stretch) |
-| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7426 | °C | tt, sigma of 30 samples | 1.7426 | 1.7426 | measured on the schematic (stretch) |
-| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.0957 | °C | ff_hot | 0.0646 | 0.0957 | met on the schematic |
-| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.342 | °C | ff_hot | 0.2233 | 0.342 | missed on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.1202 | °C | ff_hot | 0.0781 | 0.1202 | missed on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.648 | % | tt | 1.648 | 1.648 | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1596 | % | ff_hot | 1.3191 | 2.1596 | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1979 | °C | ff_hot | 0.1608 | 0.1979 | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0138 | °C | ff_hot | 0.0007 | 0.0138 | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0138 | °C | ff_hot | 0.0007 | 0.0138 | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.060021 | °C | tt, sigma of 30 samples | 0.060021 | 0.060021 | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.060021 | °C | tt, sigma of 30 samples | 0.060021 | 0.060021 | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.8041 | °C | tt, sigma of 30 samples | 1.8041 | 1.8041 | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1322 | °C | ff_hot | 0.085 | 0.1322 | met on the schematic |
+| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2895 | °C | ff_hot | 0.1734 | 0.2895 | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.1018 | °C | ff_hot | 0.0608 | 0.1018 | met on the schematic |
 | Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 |  | °C |  |  |  | not measured |
-| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.064081 | °C | ss_cold | 0.064081 | 0.064081 | missed on the schematic |
-| Supply current, averaged over one conversion of a transient | at most 120 | 51.296 | uA | tt | 51.296 | 51.296 | met on the schematic |
-| Phase margin of the V-to-I loop | at least 60 | 119.73 | deg | ff_hot | 119.73 | 121.65 | met on the schematic |
-| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 62.015 | deg | ff_hot | 62.015 | 66.232 | met on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0535 | °C | ss_cold | 0.0535 | 0.0535 | missed on the schematic |
+| Supply current, averaged over one conversion of a transient | at most 120 | 110.14 | uA | tt | 110.14 | 110.14 | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 119.55 | deg | ff_hot | 119.55 | 121.29 | met on the schematic |
+| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | deg | ff_hot | 68.899 | 74.849 | met on the schematic |
 | Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 7.3068 | us | ss_cold | 4.905 | 7.3068 | met on the schematic |
 | Largest difference between the model's and the transistors' wide-range reading | at most 0.1 |  | °C |  |  |  | not measured |
 | Failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -80,16 +80,18 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit d3
 | Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Derate applied to cells and nets in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0535 | °C | ss_cold | 0.0037 | 0.0535 | missed on the schematic |
 | Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | kOhm | ss_cold | 0.83607 | 3.1231 | met on the schematic |
 | Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | V | ss_cold | 0.0066968 | 0.025185 | met on the schematic |
 | Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | nA | ff_hot | 0.0025886 | 0.15427 | met on the schematic |
-| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 99.38 | dB | ff_hot vdd=1.6 | 99.38 | 106.23 | met on the schematic |
+| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.232 | dB | ff_hot vdd=1.6 | 96.232 | 107.42 | met on the schematic |
+| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 8.1815 | us | ff_hot | 6.5126 | 8.1815 | met on the schematic |
 | Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- results end -->
 
 ## Open items
 
-Every transistor row of the channel is met but one (CI run of commit aebe3e1). Settling reads 0.0534 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md). The project row settling_corners misses on the same figure.
+Every transistor row of the channel is met but one (CI run of commit 89297d4). Settling reads 0.0535 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md). The project row settling_corners misses on the same figure.
 
 The crossings run outside CI (doc/crossings.md) found two more cases at 125 C with res and cap high. The OTA's open-loop gain at OUT = VREF fell to 87 dB, and the OTA's fold level was mended (doc/notes/fc_fold_level_res_corner.md). Gain 12 still settles 0.6 to 0.8 mV short at 1.6 V there, which stands in signoff/pending with its figures.
 
@@ -100,10 +102,10 @@ The real-number model, the sequencer's own bench, reset test and flow, the plant
 <!-- time begin -->
 | Run | Measured | Budget |
 |---|---|---|
-| one whole-channel run (206 us, function deck at tt, ngspice alone on a quiet machine) | 85.7 s of one core | 60 s |
-| the whole CI (.ci/run on a clean clone of commit d3fc83e, 8 cores) | 19 min 23 s, 8575 s of CPU | 30 min |
+| one whole-channel run (206 us, function deck at tt, `signoff sim` alone on a quiet machine, commit 89297d4) | 53.5 s of one core | 60 s |
+| the whole CI (.ci/run on a clean clone of commit 89297d4, 8 cores) | 9 min 59 s, 4502 s of CPU | 30 min |
 
-The whole-channel run misses its budget by 43%. Of its 68 s of analysis, 47 s is device evaluation over about 13,000 time points, most of them at the clock's 800 edges. The CI run still fits its 30 minutes, because signoff runs each corner, point set and mismatch sample as its own job.
+The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. An earlier CI run of commit aebe3e1 took 18 min 30 s while another simulation job shared the machine.
 <!-- time end -->
 
 ## Layout of the repository

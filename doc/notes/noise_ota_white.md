@@ -58,3 +58,15 @@ The rotation average now meets 0.12 C at every corner but not the aim of 0.09 C 
 The phase-A sample is the larger one, 41.9 uV at ff_hot, where an estimate of the closed-loop OTA noise gave about 23 uV. It now carries the OTA at the noise gain of 63/4 instead of the follower in reset, and with OUT at VREF. A one-off `.noise` run of the ff_hot decks of that run with a per-device summary (1 kHz to 100 MHz, not kept) put 426 uV at OUT on the PGA's own devices in phase A and 356 uV in phase B. The OTA is noisier with its output at 0.35 V, where the nfet output stack has the least headroom. The bias block, the pnps, the DEM units and the bench's 1 kOhm reference resistor come next, each 40 to 230 uV at OUT. Every res_high_po in the core (bias, Miller compensation and RO) shows thermal noise in that summary.
 
 The PGA's devices make about 70% of the variance in that summary, so the single-conversion figure needs the OTA's noise lowered by about 4%, most usefully with its output at the bottom of the span. That is in the OTA's redesign.
+
+## With the doubled-gm OTA
+
+The OTA of fc_gm_doubled.md and fc_fold_level_res_corner.md lowers the OTA's white input noise at ff_hot from 41 to about 25 nV/sqrt(Hz). In the CI run of commit 89297d4 the noise bench reads:
+
+| Corner | Single conversion | Rotation average |
+|---|---|---|
+| tt | 0.2221 C | 0.0779 C |
+| ss_cold | 0.1734 C | 0.0608 C |
+| ff_hot | 0.2895 C | 0.1018 C |
+
+Both rows are met at every corner. The aims of 0.25 C and 0.09 C are met at tt and ss_cold but not at ff_hot.
