@@ -120,7 +120,7 @@ The landed first cut (commit e2cf2ce) was read by a reviewer who had no part in 
    * - R11
      - At ff and ss, 1.6 V, 125 C with res and cap high, OUT was 5.1 mV (gain 12) short of its 40 us value at the hold, -2.4 C.
      - settling fails at a crossing
-     - Two causes. The input network settles through (r_e + C_out/(C2 G_m)) C1, about 1.9 us there, so the OTA's transconductance was doubled (tail 36 uA, doc/notes/fc_gm_doubled.md). The bench's 40 us reference also carried the virtual ground's leakage ramp (0.35 mV there), so the settle bench now reads each held phase three times and takes the ramp back to the hold (doc/notes/settle_reference_leakage.md).
+     - Two causes. The input network settles through (r_e + C_out/(C2 G_m)) C1, about 1.9 us there, so the OTA's transconductance was doubled (tail 36 uA, doc/notes/fc_gm_doubled.md). The bench's 40 us reference also carried the virtual ground's leakage ramp (0.35 mV there), so the settle bench now reads each held phase three times and takes the ramp back to the hold (doc/notes/settle_reference_leakage.md). At that crossing gain 12 still reads -0.39 C (ff) and -0.27 C (ss), which stands in signoff/pending (crossing_settling_passives_high). One-off runs show that halving C1 removes it, but that changes the architecture and has not been reviewed.
      - Row settling_corners at every corner; the settle bench at every crossing in doc/crossings.md.
    * - R12
      - The OTA's 18 uA tail exceeded its 12 uA fold sinks, so a phase-start kick of 54 to 60 mV on the virtual ground could cut a cascode branch off.
@@ -135,7 +135,7 @@ The landed first cut (commit e2cf2ce) was read by a reviewer who had no part in 
    * - R14
      - Gain-48 settling came from a stand-in step through 20 kOhm, to which COFF's drive was tuned, while r_e is 26 to 27 kOhm in use.
      - zoomed accuracy over process and supply
-     - Gain 48 is settled from the real pnp at 25 and 45 C at every corner, and RO was swept against it. Because r_e follows temperature and RO does not, about 0.054 C is left at ss_cold, just above the 0.05 C row, which stays pending (doc/notes/pga_gain48_settling.md).
+     - Gain 48 is settled from the real pnp at 25 and 45 C at every corner, and RO was swept against it. Because r_e follows temperature and RO does not, 0.0535 C is left at ss_cold, just above the 0.05 C row, which stays pending (doc/notes/pga_gain48_settling.md).
      - Rows settling and settling_corners.
    * - R15
      - The charge frozen on the virtual ground when the reset opened (49 uV) was the largest noise term and was never cancelled, because phase A was sampled with the reset closed.
