@@ -36,3 +36,5 @@ Its settle reading at ff_hot_lowv_rhi was -1.59 C against -2.39 C. The main chan
 The branch current is now 1.5 times the pair's current where it was a third, so the output resistance falls against the pair's gm by about 13 dB. Long cascodes win it back, but their gate capacitance slows the boosters to about 2 MHz, below the main loop's crossing with the ADC gate open. That booster doublet and the 46-degree pfet booster margin are what remain. The next attempt should give the boosters more current and shorter load mirrors before it widens the cascodes further.
 
 That advice did not hold in the design that was kept. More current and shorter loads in the pfet booster left its load in triode at ff and 125 C, because BP sat only 0.23 V below VDD. Longer pfet cascodes, and a pfet booster at 0.5 uA a side with long loads, were what worked (see fc_gm_doubled.md). With the new OTA the kick bench reads 7.37 us at ss_cold and 8.22 us at ff_hot.
+
+The kick bench was later mended in two ways. Its settled level is now a line through the last 3 us of each half, because at 125 C the virtual ground's leakage ramps OUT by about 15 uV/us and the final value alone made the recovery read long (settle_reference_leakage.md). Its step is 0.8 V (0.4 pC), because the faster OTA of fc_gm_doubled.md held the 0.35 pC kick to 58.8 mV at ff_hot, under the 60 mV that the row names. With the OTA of commit 29ef704, `signoff sim signoff/cistemp.toml fc_kick -j 3` reads kicks of 67 to 75 mV and recoveries of 6.7 us (tt), 7.4 us (ss_cold) and 6.1 us (ff_hot).

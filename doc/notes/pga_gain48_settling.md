@@ -35,7 +35,7 @@ The error changes sign almost linearly between 25 and 45 C, so most of it falls 
 
 ## Crossing
 
-At ff, 1.6 V and 125 C with res and cap high, gain 12 is 4.2 mV short at the hold (-1.96 C). This is the slow tail of the OTA at that crossing, and the OTA is being reworked for it. Gain 48 there reads +0.34 and -0.27 C at 25 and 45 C. The figures are from `signoff sim signoff/dev_pga.toml settle --corner ff_lowv_hot` at commit bdca2c9, where signoff/dev_pga.toml is a private configuration that includes signoff/cistemp.toml and adds that corner.
+At ff, 1.6 V and 125 C with res and cap high, gain 12 is 4.2 mV short at the hold (-1.96 C). This was the slow tail of the first-cut OTA at that crossing (see the section on the doubled-gm OTA below and pga_settling_hot_lowv.md for the figures after the rework). Gain 48 there reads +0.34 and -0.27 C at 25 and 45 C. The figures are from `signoff sim signoff/dev_pga.toml settle --corner ff_lowv_hot` at commit bdca2c9, where signoff/dev_pga.toml is a private configuration that includes signoff/cistemp.toml and adds that corner.
 
 ## What would fix it
 
@@ -55,4 +55,4 @@ The OTA of doc/notes/fc_gm_doubled.md speeds the input's fall, so COFF's drive w
 | L 168 | +0.100 C | +0.003 C | +0.029 C | +0.004 C | |
 | L 187 | +0.195 C | +0.112 C | +0.053 C | +0.034 C | 0.008 C |
 
-The spread between 25 and 45 C at ss_cold stays near 0.105 C whatever RO is, so the best balance leaves about 0.054 C there, just above the 0.05 C row. RO is now L 157 (143 kOhm). The two fixes above still stand, and the OTA has no current left for the first (the channel draws 110.6 uA of the 120 uA allowed at tt).
+The spread between 25 and 45 C at ss_cold stays near 0.105 C whatever RO is, so the best balance leaves about 0.054 C there, just above the 0.05 C row. RO is now L 157 (143 kOhm), and the CI run of commit 4b1a0be reads +0.0535 C and -0.0502 C at 25 and 45 C at ss_cold, 0.017 C at tt and 0.003 C at ff_hot. The two fixes above still stand, and the OTA has little current left for the first (the channel draws 110.1 uA of the 120 uA allowed at tt in that run).

@@ -8,4 +8,4 @@ The resistor is now W 0.35, L 208 (190 kOhm, 0.67 us with COFF). The same run ho
 
 The figures are from signoff sim runs of benches/settle.sp at ss_cold before and after the change.
 
-The drive was later set to 178 kOhm (W 0.35, L 195) when the sense gate was widened (pga_settling_gain12.md), and then to 171 kOhm (L 187) from VREF when gain 48 was settled from the pnp at 25 and 45 C (pga_gain48_settling.md). The settle bench is now benches/settle.tcl.
+The drive was later set to 178 kOhm (W 0.35, L 195) when the sense gate was widened (pga_settling_gain12.md), then to 171 kOhm (L 187) from VREF when gain 48 was settled from the pnp at 25 and 45 C, and to 143 kOhm (L 157) behind the doubled-gm OTA (pga_gain48_settling.md). The settle bench is now benches/settle.tcl.

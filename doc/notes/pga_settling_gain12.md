@@ -33,7 +33,7 @@ The gain-12 error at the hold, in C:
 | New bench, COFF drive of the first cut | -0.049 | -0.053 | -0.072 |
 | COFF held at VSS by its switch at gain 12, RO 171 kOhm | -0.038 | -0.035 | -0.062 |
 
-The reset opening early costs gain 12 nothing, because C2 = 2 pF makes the loop four times faster than at gain 48 and the phase-A residual is under 0.001 mV. The gain-12 part now meets 0.05 C at tt and ss_cold but not the aim of 0.025 C. With the discharge switch on COFF (pga_coff_tail_phase_a.md), COFF sits on the virtual ground as a plain capacitor to VSS during gain 12 rather than through RO, which lowers the loop's crossing with the gate open from 5.5 to 3.1 MHz at tt, and the phase-B residual fell at every corner. At ff_hot the tail is still 0.134 mV, and at ff, 1.6 V and 125 C with res and cap high it is 4.2 mV (-1.96 C). That slow part belongs to the OTA, which is being reworked.
+The reset opening early costs gain 12 nothing, because C2 = 2 pF makes the loop four times faster than at gain 48 and the phase-A residual is under 0.001 mV. The gain-12 part now meets 0.05 C at tt and ss_cold but not the aim of 0.025 C. With the discharge switch on COFF (pga_coff_tail_phase_a.md), COFF sits on the virtual ground as a plain capacitor to VSS during gain 12 rather than through RO, which lowers the loop's crossing with the gate open from 5.5 to 3.1 MHz at tt, and the phase-B residual fell at every corner. At ff_hot the tail is still 0.134 mV, and at ff, 1.6 V and 125 C with res and cap high it is 4.2 mV (-1.96 C). That slow part belonged to the first-cut OTA (see the last section).
 
 The first row is from `signoff sim signoff/cistemp.toml settle --corner tt` and `--corner ss_cold,ff_hot` on the bench of commit c37d7f0 with the COFF drive of commit e357d3d. The second is from `signoff sim signoff/cistemp.toml settle noise -j 2` at commit bdca2c9, and the crossing from `signoff sim signoff/dev_pga.toml settle --corner ff_lowv_hot` (a private configuration that adds that corner) at commit bdca2c9. The loop crossings are loops.ugf_g12_open_mhz from `signoff sim signoff/cistemp.toml loops --corner tt,ff_hot -j 2` with the first-cut drive and `signoff sim signoff/cistemp.toml loops -j 2` at commit bdca2c9, where every PGA loop keeps 101 degrees or more.
 
@@ -43,3 +43,7 @@ The function and zoom benches with the new timing, at commit bdca2c9:
 |---|---|
 | `signoff sim signoff/cistemp.toml function --corner tt` | error_pct 1.610 % (1.639 % in the CI run of commit d3fc83e) |
 | `signoff sim signoff/cistemp.toml zoom --corner tt` | trim_error_c 0.0006 C (0.001 to 0.014 C over the three corners in the CI run of commit d3fc83e) |
+
+## With the doubled-gm OTA
+
+With the doubled-gm OTA (doc/notes/fc_gm_doubled.md, doc/notes/fc_fold_level_res_corner.md), the CI run of commit 4b1a0be reads gain 12 at -0.0019 C (tt), -0.0014 C (ss_cold) and -0.0037 C (ff_hot). The slow part at ff, 1.6 V and 125 C with res and cap high is now 0.83 mV (-0.39 C) after the leakage ramp is removed (doc/crossings.md, make crossings at commit 29ef704). It stands in signoff/pending as crossing_settling_passives_high.

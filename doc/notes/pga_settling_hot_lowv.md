@@ -31,3 +31,7 @@ With a near-ideal amplifier the gain-12 error at 125 C and 1.6 V is still -0.21 
 ## What the OTA can still give
 
 The error above the floor falls steeply with G_m, because the virtual-ground resistance adds to r_e in the exponent. Four times the current takes it from -2.39 C to -0.46 C. A redesign with each fold sink above the whole tail (tail 22 uA, sinks about 27 uA, 63 uA in the OTA) read -1.59 C, but it was not kept (see fc_sink_above_tail.md).
+
+## Later findings
+
+Part of the -0.27 C floor of the near-ideal amplifier above was the bench's own 40 us reference, which carried the virtual ground's leakage ramp (doc/notes/settle_reference_leakage.md). The settle bench now takes that ramp out. With the OTA's transconductance doubled (doc/notes/fc_gm_doubled.md), make crossings at commit 29ef704 reads -0.39 C at ff and -0.27 C at ss, both at 1.6 V and 125 C with res and cap high, and -0.004 C with res and cap low (doc/crossings.md). One-off runs with C1 halved remove the rest (settle_reference_leakage.md), but that is an architecture change and has not been reviewed. The case stands in signoff/pending as crossing_settling_passives_high.
