@@ -1,6 +1,6 @@
 # Crossings
 
-Written by tools/crossings.tcl (`make crossings`) on 2026-12-21 from commit 29ef704. Each block's shortest bench runs once at the crossings below, outside CI, with `signoff sim`. The figures and verdicts are copied as signoff printed them, failures too. A row's limit is judged here at every crossing, including rows that the sign-off holds at fewer corners.
+Written by tools/crossings.tcl (`make crossings`) on 2026-12-21 from commit b4e8a3e. Each block's shortest bench runs once at the crossings below, outside CI, with `signoff sim`. The figures and verdicts are copied as signoff printed them, failures too. A row's limit is judged here at every crossing, including rows that the sign-off holds at fewer corners.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -65,20 +65,20 @@ mux_switch ss_hot_plow: drop_force_v=0.016609, ron_sense_kohm=2.0721, leak_na=0.
 mux_switch ff_hot_lowv: drop_force_v=0.011973, ron_sense_kohm=1.4933, leak_na=0.15507
 mux_switch ff_hot_phigh: drop_force_v=0.011973, ron_sense_kohm=1.4933, leak_na=0.13003
 mux_switch ff_cold_phigh: drop_force_v=0.012489, ron_sense_kohm=1.549, leak_na=0.0025696
-fc_kick ss_cold: out_before_down=0.35, out_settled_down=0.52499, out_settled_up=0.35002, vref_level=0.35, vg_low=0.28483, vg_high=0.41559, settle_down=1.7039e-05, settle_up=3.219e-05, residue_down=0.00057303, residue_up=0.00068168, kick_down_mv=65.172, kick_up_mv=65.591, out_step_mv=174.99, recovery_down_us=7.0387, recovery_up_us=7.1905, residue_down_mv=0.57303, residue_up_mv=0.68168, recovery_us=7.1905
-fc_kick ss_cold_plow: out_before_down=0.35, out_settled_down=0.52499, out_settled_up=0.35003, vref_level=0.35, vg_low=0.29054, vg_high=0.40925, settle_down=1.5065e-05, settle_up=3.0174e-05, residue_down=0.00011771, residue_up=0.00013418, kick_down_mv=59.458, kick_up_mv=59.254, out_step_mv=174.99, recovery_down_us=5.0647, recovery_up_us=5.1739, residue_down_mv=0.11771, residue_up_mv=0.13418, recovery_us=5.1739
-fc_kick ss_hot_lowv: out_before_down=0.35005, out_settled_down=0.52521, out_settled_up=0.35041, vref_level=0.35, vg_low=0.28388, vg_high=0.41702, settle_down=1.9105e-05, settle_up=3.2443e-05, residue_down=0.0010714, residue_up=0.0011379, kick_down_mv=66.119, kick_up_mv=67.022, out_step_mv=175.16, recovery_down_us=9.1047, recovery_up_us=7.4434, residue_down_mv=1.0714, residue_up_mv=1.1379, recovery_us=9.1047
-fc_kick ss_hot_plow: out_before_down=0.35007, out_settled_down=0.52528, out_settled_up=0.35053, vref_level=0.35, vg_low=0.28972, vg_high=0.41059, settle_down=1.8141e-05, settle_up=3.0092e-05, residue_down=0.00035173, residue_up=0.00013382, kick_down_mv=60.285, kick_up_mv=60.594, out_step_mv=175.21, recovery_down_us=8.1411, recovery_up_us=5.0916, residue_down_mv=0.35173, residue_up_mv=0.13382, recovery_us=8.1411
-fc_kick ff_hot_lowv: out_before_down=0.35004, out_settled_down=0.52524, out_settled_up=0.3505, vref_level=0.35, vg_low=0.29007, vg_high=0.40989, settle_down=1.8219e-05, settle_up=3.0191e-05, residue_down=0.00038983, residue_up=0.00016145, kick_down_mv=59.934, kick_up_mv=59.892, out_step_mv=175.2, recovery_down_us=8.2191, recovery_up_us=5.191, residue_down_mv=0.38983, residue_up_mv=0.16145, recovery_us=8.2191
-fc_kick ff_hot_phigh: out_before_down=0.35003, out_settled_down=0.52518, out_settled_up=0.35039, vref_level=0.35, vg_low=0.28427, vg_high=0.41579, settle_down=1.9321e-05, settle_up=3.263e-05, residue_down=0.0012477, residue_up=0.0012672, kick_down_mv=65.728, kick_up_mv=65.792, out_step_mv=175.15, recovery_down_us=9.3207, recovery_up_us=7.63, residue_down_mv=1.2477, residue_up_mv=1.2672, recovery_us=9.3207
-fc_kick ff_cold_phigh: out_before_down=0.34999, out_settled_down=0.525, out_settled_up=0.35002, vref_level=0.35, vg_low=0.28473, vg_high=0.41492, settle_down=1.7235e-05, settle_up=3.2339e-05, residue_down=0.00065757, residue_up=0.00075176, kick_down_mv=65.27, kick_up_mv=64.924, out_step_mv=175, recovery_down_us=7.2353, recovery_up_us=7.3395, residue_down_mv=0.65757, residue_up_mv=0.75176, recovery_us=7.3395
-seq_cosim ss_cold: errors=0, cpu_s=1.95
-seq_cosim ss_cold_plow: errors=0, cpu_s=2.25
-seq_cosim ss_hot_lowv: errors=0, cpu_s=1.97
-seq_cosim ss_hot_plow: errors=0, cpu_s=1.46
-seq_cosim ff_hot_lowv: errors=0, cpu_s=2.09
-seq_cosim ff_hot_phigh: errors=0, cpu_s=2.1
-seq_cosim ff_cold_phigh: errors=0, cpu_s=2.23
+fc_kick ss_cold: out_before_down=0.35, out_settled_down=0.55, out_settled_up=0.35002, out_late_down=0.54999, out_late_up=0.35002, vref_level=0.35, vg_low=0.2753, vg_high=0.42536, settle_down=1.7087e-05, settle_up=3.2369e-05, residue_down=0.0006341, residue_up=0.00080654, ramp_uv_per_us=1.1333, kick_down_mv=74.698, kick_up_mv=75.365, out_step_mv=199.99, recovery_down_us=7.0867, recovery_up_us=7.3693, residue_down_mv=0.6341, residue_up_mv=0.80654, recovery_us=7.3693
+fc_kick ss_cold_plow: out_before_down=0.35, out_settled_down=0.54999, out_settled_up=0.35003, out_late_down=0.54999, out_late_up=0.35003, vref_level=0.35, vg_low=0.28218, vg_high=0.41795, settle_down=1.5122e-05, settle_up=3.0375e-05, residue_down=0.00012577, residue_up=0.00016601, ramp_uv_per_us=0.6, kick_down_mv=67.821, kick_up_mv=67.954, out_step_mv=199.99, recovery_down_us=5.1221, recovery_up_us=5.3752, residue_down_mv=0.12577, residue_up_mv=0.16601, recovery_us=5.3752
+fc_kick ss_hot_lowv: out_before_down=0.35005, out_settled_down=0.55021, out_settled_up=0.35041, out_late_down=0.55017, out_late_up=0.35038, vref_level=0.35, vg_low=0.27439, vg_high=0.42688, settle_down=1.7858e-05, settle_up=3.3264e-05, residue_down=0.0010556, residue_up=0.0014675, ramp_uv_per_us=13.467, kick_down_mv=75.607, kick_up_mv=76.884, out_step_mv=200.16, recovery_down_us=7.8578, recovery_up_us=8.264, residue_down_mv=1.0556, residue_up_mv=1.4675, recovery_us=8.264
+fc_kick ss_hot_plow: out_before_down=0.35007, out_settled_down=0.55027, out_settled_up=0.35052, out_late_down=0.55023, out_late_up=0.35048, vref_level=0.35, vg_low=0.28114, vg_high=0.4194, settle_down=1.5702e-05, settle_up=3.1097e-05, residue_down=0.00022631, residue_up=0.00033739, ramp_uv_per_us=15.133, kick_down_mv=68.864, kick_up_mv=69.401, out_step_mv=200.2, recovery_down_us=5.7021, recovery_up_us=6.0974, residue_down_mv=0.22631, residue_up_mv=0.33739, recovery_us=6.0974
+fc_kick ff_hot_lowv: out_before_down=0.35004, out_settled_down=0.55024, out_settled_up=0.35051, out_late_down=0.5502, out_late_up=0.35046, vref_level=0.35, vg_low=0.28153, vg_high=0.41855, settle_down=1.5883e-05, settle_up=3.1191e-05, residue_down=0.00026977, residue_up=0.00036663, ramp_uv_per_us=15.167, kick_down_mv=68.469, kick_up_mv=68.547, out_step_mv=200.2, recovery_down_us=5.8832, recovery_up_us=6.1906, residue_down_mv=0.26977, residue_up_mv=0.36663, recovery_us=6.1906
+fc_kick ff_hot_phigh: out_before_down=0.35003, out_settled_down=0.55018, out_settled_up=0.35039, out_late_down=0.55014, out_late_up=0.35037, vref_level=0.35, vg_low=0.2748, vg_high=0.42526, settle_down=1.8105e-05, settle_up=3.3407e-05, residue_down=0.0012529, residue_up=0.0016007, ramp_uv_per_us=13.967, kick_down_mv=75.199, kick_up_mv=75.264, out_step_mv=200.15, recovery_down_us=8.1054, recovery_up_us=8.4075, residue_down_mv=1.2529, residue_up_mv=1.6007, recovery_us=8.4075
+fc_kick ff_cold_phigh: out_before_down=0.34999, out_settled_down=0.54999, out_settled_up=0.35001, out_late_down=0.54999, out_late_up=0.35001, vref_level=0.35, vg_low=0.27559, vg_high=0.42409, settle_down=1.7279e-05, settle_up=3.2496e-05, residue_down=0.00073122, residue_up=0.00087993, ramp_uv_per_us=1.3, kick_down_mv=74.408, kick_up_mv=74.092, out_step_mv=200, recovery_down_us=7.2789, recovery_up_us=7.4962, residue_down_mv=0.73122, residue_up_mv=0.87993, recovery_us=7.4962
+seq_cosim ss_cold: errors=0, cpu_s=2.2
+seq_cosim ss_cold_plow: errors=0, cpu_s=1.81
+seq_cosim ss_hot_lowv: errors=0, cpu_s=1.64
+seq_cosim ss_hot_plow: errors=0, cpu_s=1.55
+seq_cosim ff_hot_lowv: errors=0, cpu_s=1.78
+seq_cosim ff_hot_phigh: errors=0, cpu_s=1.44
+seq_cosim ff_cold_phigh: errors=0, cpu_s=1.46
 ```
 
 Verdicts:
@@ -95,7 +95,7 @@ row mux_sense_ron, met on the schematic: 3.123133 kOhm (at most 30) at ss_cold; 
 row mux_force_drop, met on the schematic: 0.02518463 V (at most 0.1) at ss_cold; 7 values from 0.011973 to 0.025185
 row mux_leakage, met on the schematic: 0.155065 nA (at most 0.3) at ff_hot_lowv; 7 values from 0.0025696 to 0.15507
 row ota_gain, met on the schematic: 96.23184 dB (at least 96) at ff_hot_lowv vdd=1.6; 14 values from 96.232 to 107.76
-row ota_kick_recovery, met on the schematic: 9.3207 us (at most 9.5) at ff_hot_phigh; 7 values from 5.1739 to 9.3207
+row ota_kick_recovery, met on the schematic: 8.40745 us (at most 9.5) at ff_hot_phigh; 7 values from 5.3752 to 8.4075
 row sequencer_cosim, met on the schematic: 0 (at most 0) at ss_cold; 7 values from 0 to 0
 Not a sign-off. Schematic of cistemp_miller, cistemp_biascore, cistemp_fc_probe, cistemp_site, cistemp_mux and 6 more; runs in build/crossings/cistemp/spec
 ```
