@@ -52,7 +52,7 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every channel figure below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met, and parts not built, are listed in signoff/pending.
 
 <!-- results begin -->
-Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 89297d4 (.ci/run on a clean clone, 2026-12-21, SIGNOFF OPEN; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 2c3fee8 (.ci/run on a clean clone, 2026-12-21, SIGNOFF OPEN; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,13 +85,13 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 89
 | Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | V | ss_cold | 0.0066968 | 0.025185 | met on the schematic |
 | Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | nA | ff_hot | 0.0025886 | 0.15427 | met on the schematic |
 | PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.232 | dB | ff_hot vdd=1.6 | 96.232 | 107.42 | met on the schematic |
-| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 8.1815 | us | ff_hot | 6.5126 | 8.1815 | met on the schematic |
+| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.3693 | us | ss_cold | 6.1171 | 7.3693 | met on the schematic |
 | Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- results end -->
 
 ## Open items
 
-Every transistor row of the channel is met but one (CI run of commit 89297d4). Settling reads 0.0535 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md). The project row settling_corners misses on the same figure.
+Every transistor row of the channel is met but one (CI run of commit 2c3fee8). Settling reads 0.0535 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md). The project row settling_corners misses on the same figure.
 
 The crossings run outside CI (doc/crossings.md) found two more cases at 125 C with res and cap high. The OTA's open-loop gain at OUT = VREF fell to 87 dB, and the OTA's fold level was mended (doc/notes/fc_fold_level_res_corner.md). Gain 12 still settles 0.6 to 0.8 mV short at 1.6 V there, which stands in signoff/pending with its figures.
 
@@ -103,9 +103,9 @@ The real-number model, the sequencer's own bench, reset test and flow, the plant
 | Run | Measured | Budget |
 |---|---|---|
 | one whole-channel run (206 us, function deck at tt, `signoff sim` alone on a quiet machine, commit 89297d4) | 53.5 s of one core | 60 s |
-| the whole CI (.ci/run on a clean clone of commit 89297d4, 8 cores) | 9 min 59 s, 4502 s of CPU | 30 min |
+| the whole CI (.ci/run on a clean clone of commit 2c3fee8, 8 cores) | 15 min 37 s, 6837 s of CPU | 30 min |
 
-The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. An earlier CI run of commit aebe3e1 took 18 min 30 s while another simulation job shared the machine.
+The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. Clean-clone runs of the same circuit took 10 to 16 minutes here (commits 89297d4, 4b1a0be, 69932b4 and 2c3fee8).
 <!-- time end -->
 
 ## Layout of the repository
