@@ -1,0 +1,287 @@
+# Block benches behind the real-number model, the pnp fit, and the model's own runs in Icarus.
+# The caller sets root and sources deck.tcl.
+
+source [file join $root benches spectra.tcl]
+
+set boltzmann 1.380649e-23
+set charge 1.602176634e-19
+set per_kelvin [expr {$boltzmann / $charge * log(8)}]
+
+# Sequencer timing, from the reset's opening: the phase-A hold, phase B's start, the phase-B hold
+set hold_a 9.0e-6
+set phase_b 10.0e-6
+set hold_b 19.5e-6
+set reset_open 4.0e-6
+set cds_spacing [expr {$hold_b - $hold_a}]
+set conversion 20e-6
+
+# Every "name = number" that a run printed, as a dict. A name in NAMES that is missing fails the bench.
+proc printed {folder names} {
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+            fail "[file tail $folder]: no figure $name (see $folder/run.log)"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc block_run {folder title lines parts names} {
+    write_deck $folder $title $lines $parts
+    run_deck $folder "in [file tail $folder]"
+    return [printed $folder $names]
+}
+
+# PNP FIT
+# V_BE = a + b (ln I + ln q_b) + r I, with q_b = (1 + sqrt(1 + 4 I / I_KF)) / 2, a = -b ln Is and b = n Vt.
+# For each knee on a grid (0 for none) the rest is a linear least-squares fit. The knee with the least
+# error is kept.
+proc solve {matrix vector} {
+    set size [llength $vector]
+    set rows {}
+    for {set row 0} {$row < $size} {incr row} { lappend rows [concat [lindex $matrix $row] [lindex $vector $row]] }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} { set pivot $row }
+        }
+        set swap [lindex $rows $column]
+        lset rows $column [lindex $rows $pivot]
+        lset rows $pivot $swap
+        set head [lindex $rows $column $column]
+        if {$head == 0} { error "pnp fit: singular normal equations" }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $rows $row $column] / $head}]
+            for {set k $column} {$k <= $size} {incr k} {
+                lset rows $row $k [expr {[lindex $rows $row $k] - $factor * [lindex $rows $column $k]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} { lappend result [expr {[lindex $rows $row $size] / [lindex $rows $row $row]}] }
+    return $result
+}
+
+proc knee_factor {current knee} {
+    if {$knee <= 0} { return 1.0 }
+    return [expr {(1.0 + sqrt(1.0 + 4.0 * $current / $knee)) / 2.0}]
+}
+
+proc fit_pnp {points temperature} {
+    global boltzmann charge
+    set best {}
+    set knees [list 0]
+    for {set step 0} {$step <= 60} {incr step} { lappend knees [expr {1e-5 * 10.0 ** ($step / 20.0)}] }
+    foreach knee $knees {
+        set normal {{0 0 0} {0 0 0} {0 0 0}}
+        set right {0 0 0}
+        foreach point $points {
+            lassign $point current level
+            set basis [list 1.0 [expr {log($current) + log([knee_factor $current $knee])}] $current]
+            for {set i 0} {$i < 3} {incr i} {
+                lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $level}]
+                for {set j 0} {$j < 3} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+                }
+            }
+        }
+        lassign [solve $normal $right] a b r
+        set worst 0.0
+        foreach point $points {
+            lassign $point current level
+            set error [expr {$a + $b * (log($current) + log([knee_factor $current $knee])) + $r * $current - $level}]
+            if {abs($error) > $worst} { set worst [expr {abs($error)}] }
+        }
+        if {$best eq {} || $worst < [lindex $best 0]} { set best [list $worst $a $b $r $knee] }
+    }
+    lassign $best worst a b r knee
+    set thermal [expr {$boltzmann * ($temperature + 273.15) / $charge}]
+    return [dict create pnp_is [expr {exp(-$a / $b)}] pnp_n [expr {$b / $thermal}] pnp_re $r pnp_ikf $knee fit_uv [expr {1e6 * $worst}]]
+}
+
+# NOISE
+# Flicker K from S^2 f between 0.1 and 10 Hz (median), white as what is left, per ADC sample.
+proc flicker_coefficient {spectrum} {
+    set products {}
+    foreach point $spectrum {
+        lassign $point frequency density
+        if {$frequency >= 0.1 && $frequency <= 10.0} { lappend products [expr {$density * $density * $frequency}] }
+    }
+    if {[llength $products] < 5} { error "noise spectrum has too few points below 10 Hz" }
+    set products [lsort -real $products]
+    return [lindex $products [expr {[llength $products] / 2}]]
+}
+
+proc noise_terms {phase_a phase_b} {
+    global per_kelvin
+    set spectrum_a [dict get $phase_a spectrum]
+    set spectrum_b [dict get $phase_b spectrum]
+    if {[llength $spectrum_a] != [llength $spectrum_b]} { error "noise spectra of the two phases differ in length" }
+    set flicker [expr {([flicker_coefficient $spectrum_a] + [flicker_coefficient $spectrum_b]) / 2.0}]
+    set common {}
+    set white {}
+    foreach point_a $spectrum_a point_b $spectrum_b {
+        lassign $point_a frequency density_a
+        set density_b [lindex $point_b 1]
+        if {abs([lindex $point_b 0] / $frequency - 1.0) > 1e-6} { error "noise spectra of the two phases are on different frequencies" }
+        set power [expr {($density_a * $density_a + $density_b * $density_b) / 2.0}]
+        lappend common [list $frequency [expr {sqrt($power)}]]
+        set rest [expr {$power - $flicker / $frequency}]
+        lappend white [list $frequency [expr {$rest > 0 ? sqrt($rest) : 0.0}]]
+    }
+    set single [expr {sqrt(2.0 * [integrate $common cds]) / (12.0 * $per_kelvin)}]
+    return [dict create noise_white [expr {sqrt([integrate $white cds])}] noise_flicker $flicker single_c $single]
+}
+
+# BLOCK BENCHES
+proc extract_parameters {directory temperature} {
+    global env hold_a phase_b hold_b reset_open
+    set vdd $env(SIGNOFF_VDD)
+    set common [list ".temp $temperature" ".param vdd=$vdd"]
+    set parameters [dict create temperature_c $temperature vref 0.35]
+
+    # unit currents into the site, in the analog core
+    set names {current_all level_all}
+    for {set unit 0} {$unit < 8} {incr unit} { lappend names current_$unit level_$unit }
+    set units [block_run [file join $directory units] "cistemp unit currents into site 0" $common \
+        {spice/cistemp_core.spice benches/model_units.inc} $names]
+    set total 0.0
+    set level 0.0
+    for {set unit 0} {$unit < 8} {incr unit} {
+        dict set parameters unit_current_$unit [dict get $units current_$unit]
+        set total [expr {$total + [dict get $units current_$unit]}]
+        set level [expr {$level + [dict get $units level_$unit] / 8.0}]
+    }
+    dict set parameters unit_level $level
+    dict set parameters unit_slope [expr {($total - [dict get $units current_all]) / ($total * ([dict get $units level_all] - $level))}]
+    dict set parameters unit_ratio [expr {[dict get $units current_all] / [dict get $units current_0]}]
+
+    # pnp site alone, at 0.8, 0.9, 1, 1.1 and 1.25 times each phase's current
+    set currents {}
+    foreach phase [list [dict get $units current_0] [dict get $units current_all]] {
+        foreach factor {0.8 0.9 1.0 1.1 1.25} { lappend currents [expr {$factor * $phase}] }
+    }
+    set lines $common
+    set names {}
+    set index 0
+    foreach current $currents {
+        incr index
+        lappend lines "xsite$index e$index 0 cistemp_site" "isite$index 0 e$index $current"
+        lappend names level_$index
+    }
+    lappend lines .control op
+    foreach name $names { lappend lines "let $name = v(e[string range $name 6 end])" "print $name" }
+    lappend lines .endc
+    set levels [block_run [file join $directory pnp] "cistemp pnp site at ten emitter currents" $lines {} $names]
+    set points [lmap current $currents name $names {list $current [dict get $levels $name]}]
+    set parameters [dict merge $parameters [fit_pnp $points $temperature]]
+
+    # capacitor array
+    set caps [block_run [file join $directory caps] "cistemp PGA capacitances" $common \
+        {benches/model_caps.inc} {c1 c2_fixed c2_switched c_offset c_vg}]
+    set parameters [dict merge $parameters $caps]
+
+    # PGA in one conversion, each mode at two phase-B currents. Zoomed, they give 57 and 62 mV steps,
+    # so that OUT stays in its span at any temperature.
+    set thermal [expr {$::boltzmann * ($temperature + 273.15) / $::charge}]
+    set ratio [expr {[dict get $units current_all] / [dict get $units current_0]}]
+    set fractions(0) {1.0 0.8}
+    set fractions(1) [lmap step {0.057 0.062} {expr {$ratio * exp(-$step / $thermal)}}]
+    foreach mode {0 1} {
+        foreach fraction $fractions($mode) index {0 1} {
+            set pga($mode,$index) [block_run [file join $directory pga_m${mode}_$index] "cistemp PGA, mode $mode, phase-B current $fraction units" \
+                [concat $common [list ".param mode=$mode fraction=$fraction current_all=[dict get $units current_all] current_unit=[dict get $units current_0]"]] \
+                {spice/cistemp_bias.spice spice/cistemp_pga.spice benches/model_pga.inc} \
+                {vout_a vout_b sense_a sense_b vref_b offset_b}]
+        }
+    }
+
+    # OTA gain with OUT at the phase-B level of the wide step
+    set level [expr {[dict get $pga(0,0) vout_b] - 0.35}]
+    set ota [block_run [file join $directory ota] "cistemp PGA OTA open-loop gain at the phase-B level" \
+        [concat $common [list ".param level=$level"]] {benches/model_ota.inc} {ota_gain out_level}]
+    dict set parameters ota_gain [dict get $ota ota_gain]
+
+    # noise spectra and the virtual ground's leakage, each phase
+    set noise_a [run_phase 0 0 noise_ [list ".temp $temperature"]]
+    set noise_b [run_phase 1 [dict get $noise_a sense_v] noise_ [list ".temp $temperature"]]
+    set parameters [dict merge $parameters [noise_terms $noise_a $noise_b]]
+    dict set parameters leakage_a [expr {1e-12 * [dict get $noise_a leakage_pa]}]
+    dict set parameters leakage_b [expr {1e-12 * [dict get $noise_b leakage_pa]}]
+
+    # PGA terms: the static gain with the OTA's finite gain, then what the transient adds
+    set c_vg [dict get $parameters c_vg]
+    set gain [dict get $parameters ota_gain]
+    dict set parameters offset_level [dict get $pga(1,0) offset_b]
+    foreach mode {0 1} name {wide zoom} {
+        set feedback [expr {[dict get $parameters c2_fixed] + ($mode ? 0.0 : [dict get $parameters c2_switched])}]
+        set loop [expr {1.0 / (1.0 + $c_vg / ($gain * $feedback))}]
+        set static [expr {[dict get $parameters c1] / $feedback * $loop}]
+        set offset [expr {$mode * [dict get $parameters c_offset] / $feedback * $loop * [dict get $parameters offset_level]}]
+        set leak_ab [expr {([dict get $parameters leakage_a] * ($phase_b - $hold_a) + [dict get $parameters leakage_b] * ($hold_b - $phase_b)) / $feedback}]
+        foreach index {0 1} {
+            set reading($index) [expr {[dict get $pga($mode,$index) vout_b] - [dict get $pga($mode,$index) vout_a]}]
+            set sensed($index) [expr {[dict get $pga($mode,$index) sense_a] - [dict get $pga($mode,$index) sense_b]}]
+        }
+        if {abs($sensed(1) - $sensed(0)) < 1e-3} { error "PGA bench, mode $mode: the two steps are too close" }
+        set slope [expr {($reading(1) - $reading(0)) / ($sensed(1) - $sensed(0))}]
+        dict set parameters residue_$name [expr {$slope / $static - 1.0}]
+        dict set parameters injection_$name [expr {$reading(0) - $slope * $sensed(0) + $offset - $leak_ab}]
+        dict set parameters reset_$name [expr {[dict get $pga($mode,0) vout_a] - [dict get $parameters leakage_a] * ($hold_a - $reset_open) / $feedback}]
+        dict set parameters gain_$name $static
+    }
+    return $parameters
+}
+
+set parameter_names {temperature_c vref pnp_is pnp_n pnp_re pnp_ikf
+    unit_current_0 unit_current_1 unit_current_2 unit_current_3 unit_current_4 unit_current_5 unit_current_6 unit_current_7
+    unit_level unit_slope c1 c2_fixed c2_switched c_offset c_vg ota_gain residue_wide residue_zoom
+    injection_wide injection_zoom reset_wide reset_zoom offset_level leakage_a leakage_b noise_white noise_flicker}
+
+proc write_parameters {path parameters} {
+    global parameter_names
+    set file [open $path w]
+    foreach name $parameter_names { puts $file [format "%s %.12g" $name [dict get $parameters $name]] }
+    close $file
+}
+
+# MODEL RUNS
+proc compile_model {directory} {
+    global root
+    set simulation [file join $directory model.vvp]
+    set sources [lmap path {rtl/cistemp_seq.sv model/cistemp_model.sv tb/cistemp_model_tb.sv} {file join $root $path}]
+    if {[catch {exec iverilog -g2012 -o $simulation {*}$sources 2>@1} message]} { fail "iverilog: $message" }
+    return $simulation
+}
+
+# Writes RECORD with CONVERSIONS conversions in MODE, after two that settle the pointers' start.
+proc run_model {simulation parameters record mode conversions options} {
+    file delete $record
+    set status [catch {exec vvp -n $simulation +params=$parameters +record=$record +mode=$mode \
+        +conversions=$conversions +skip=2 {*}$options 2>@1} message]
+    if {$status || [regexp -nocase {fatal|error} $message]} { fail "model run: $message" }
+    if {![file exists $record]} { fail "model run wrote no record $record" }
+}
+
+# Rms of the rotation averages, in C, from a record of whole rotations.
+proc rotation_noise {conversions rotations} {
+    if {[llength $conversions] != 8 * $rotations} { error "noise record holds [llength $conversions] conversions, not [expr {8 * $rotations}]" }
+    set readings {}
+    for {set rotation 0} {$rotation < $rotations} {incr rotation} {
+        set group [lrange $conversions [expr {8 * $rotation}] [expr {8 * $rotation + 7}]]
+        set pointers [lsort -integer [lmap conversion $group {dict get $conversion pointer}]]
+        if {$pointers ne {0 1 2 3 4 5 6 7}} { error "rotation $rotation: pointers {$pointers} are not one whole rotation" }
+        set sum 0.0
+        foreach conversion $group { set sum [expr {$sum + [cistemp::post::reading $conversion]}] }
+        lappend readings [cistemp::post::temperature [dict get [lindex $group 0] mode] [expr {$sum / 8.0}]]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$readings] / $rotations}]
+    set variance 0.0
+    foreach reading $readings { set variance [expr {$variance + ($reading - $mean) ** 2}] }
+    return [expr {sqrt($variance / ($rotations - 1))}]
+}
