@@ -19,7 +19,7 @@ module cistemp_model_tb;
   always #250 clk = ~clk;
 
   // RECORD
-  // +record=FILE, +conversions=N written after +skip=M, in +mode=0 or 1
+  // +record=FILE, +conversions=N written after +skip=M, in +mode=0 or 1, with +hold=1 stopping the DEM
   string  path;
   integer file, conversions, skip, taken, pointer;
   real    vout_a;
@@ -30,6 +30,7 @@ module cistemp_model_tb;
     if (!$value$plusargs("conversions=%d", conversions)) $fatal(1, "no +conversions=N");
     if (!$value$plusargs("skip=%d", skip)) skip = 0;
     if (!$value$plusargs("mode=%d", mode)) mode = 1'b0;
+    if (!$value$plusargs("hold=%d", hold)) hold = 1'b0;
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "cannot write %s", path);
     $fdisplay(file, "# mode temperature_c pointer vout_a_v vout_b_v");

@@ -1,0 +1,7 @@
+# MODEL RECORDS
+# The long records of the real-number model, outside CI: linearity at every corner and DEM records on
+# mismatch samples at the typical corner. doc/records.md is written from the run.
+.PHONY: records
+records: build
+	signoff sim records/cistemp_records.toml records --corner tt,ss_cold,ff_hot -j 3 --samples 5
+	tclsh tools/records_doc.tcl build/signoff/cistemp_records.sim.records > doc/records.md
