@@ -3,5 +3,6 @@
 # mismatch samples at the typical corner. doc/records.md is written from the run.
 .PHONY: records
 records: build
+	git describe --always --dirty > build/records.commit
 	signoff sim records/cistemp_records.toml records --corner tt,ss_cold,ff_hot -j 3 --samples 5
-	tclsh tools/records_doc.tcl build/signoff/cistemp_records.sim.records > doc/records.md
+	tclsh tools/records_doc.tcl build/signoff/cistemp_records.sim.records build/records.commit > doc/records.md

@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
-# Usage: records_doc.tcl RUN. Writes doc/records.md, on standard output, from the figures that the records
-# bench printed in each corner and sample folder of RUN (build/signoff/cistemp_records.sim.records).
+# Usage: records_doc.tcl RUN COMMIT_FILE. Writes doc/records.md, on standard output, from the figures that
+# the records bench printed in each corner and sample folder of RUN (build/signoff/cistemp_records.sim.records).
+# COMMIT_FILE holds the commit that the run was made on.
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: records_doc.tcl RUN"
+if {[llength $argv] != 2} {
+    puts stderr "usage: records_doc.tcl RUN COMMIT_FILE"
     exit 2
 }
-set run [lindex $argv 0]
+lassign $argv run commit_file
 
 proc figures {path} {
     if {![file readable $path]} { error "$path: cannot be read" }
@@ -47,7 +48,16 @@ if {$nominal eq {} || $samples eq {}} {
     exit 1
 }
 
-set commit [string trim [exec git -C [file dirname [file dirname [file normalize [info script]]]] rev-parse --short HEAD]]
+if {[catch {open $commit_file} file]} {
+    puts stderr "records_doc: $file"
+    exit 1
+}
+set commit [string trim [read $file]]
+close $file
+if {$commit eq {}} {
+    puts stderr "records_doc: $commit_file is empty"
+    exit 1
+}
 
 puts "# Model records"
 puts ""
