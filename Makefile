@@ -4,11 +4,9 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-SOURCES := $(wildcard xschem/src/*.net)
-SCHEMATICS := $(patsubst xschem/src/%.net,xschem/%.sch,$(SOURCES))
-NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch) $(SCHEMATICS))
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all build netlists schematics test check clean
+.PHONY: all build netlists test check clean
 .DELETE_ON_ERROR:
 
 CONFIGS := $(filter-out signoff/dev_% %.limits.toml,$(wildcard signoff/*.toml))
@@ -27,14 +25,9 @@ check: build test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
-schematics: $(SCHEMATICS)
-
 netlists: $(sort $(NETLISTS))
 
-# SCHEMATICS
-xschem/%.sch: xschem/src/%.net tools/sch_from_net.tcl
-	tclsh tools/sch_from_net.tcl $< $@
-
+# NETLISTS
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $< > $(@D)/$*.log 2>&1
