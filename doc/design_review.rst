@@ -145,5 +145,5 @@ The landed first cut (commit e2cf2ce) was read by a reviewer who had no part in 
    * - —
      - The leaf schematics are generated device grids with labels and no wires.
      - readability, not a row
-     - Drawn schematics are planned with the model and the datasheet.
-     - Not covered yet.
+     - Every leaf is drawn in xschem as its own source, with wires inside each group, labels between groups, bus instances for repeated units and the reason for each size beside its device. The generator is gone.
+     - Netlists compared device by device before and after; LVS of the drawn DEM array still matches (signoff/cistemp_demarray.toml).

@@ -1,0 +1,16 @@
+# Loop bench: reset-open figure moved with the netlist's device order
+
+While the leaf schematics were redrawn, one drawing netlisted the same devices and connections in a
+different order. The loop bench then gave the reset-open PGA loop a unity-gain frequency of 1.2131 MHz
+and a margin of 98.58 deg, against 2.6411 MHz and 122.67 deg before. Every other figure of the bench was
+unchanged. With the devices back in their old order the figure returned exactly.
+
+The reset-open loop has no DC path at the virtual ground but the bench's own, so its operating point is
+poorly conditioned, and the solver's pivot order can move it. The row pga_loop_margin takes the worst of
+all the PGA's loops, which is a booster loop at 71.3 deg, so the row did not move.
+
+Not fixed. The reset-open point of benches/loops.sp should get a DC path that does not depend on the
+solver, and the figure should be checked against a second device order. Until then it is an open item in
+signoff/pending.
+
+Run: `signoff sim signoff/cistemp.toml loops --corner tt`, on both drawings of the leaves.
