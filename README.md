@@ -95,7 +95,7 @@ Every transistor row of the channel is met but one (CI run of commit 2c3fee8). S
 
 The crossings run outside CI (doc/crossings.md) found two more cases at 125 C with res and cap high. The OTA's open-loop gain at OUT = VREF fell to 87 dB, and the OTA's fold level was mended (doc/notes/fc_fold_level_res_corner.md). Gain 12 still settles 0.6 to 0.8 mV short at 1.6 V there, which stands in signoff/pending with its figures.
 
-The real-number model, the sequencer's own bench, reset test and flow, the planted faults that go with them and the datasheet are not built yet. All of these stand in signoff/pending, which `make check` prints. The leaf schematics are still generated from xschem/src rather than drawn (doc/design_review.rst, last row).
+The real-number model, the sequencer's own bench and reset test, the planted faults that go with them and the datasheet are not built yet. All of these stand in signoff/pending, which `make check` prints. The leaf schematics are still generated from xschem/src rather than drawn (doc/design_review.rst, last row).
 
 ## Run time
 
@@ -116,6 +116,7 @@ The CI run fits its 30 minutes because signoff runs each corner, point set and m
 | spice/ | hand-written levels above the leaves: cistemp_bias, cistemp_dem, cistemp_pga, cistemp_core, cistemp and the sequencer's d_cosim link |
 | layout/ | Magic Tcl script of the drawn DEM unit array (`make layout` writes build/layout/cistemp_demarray.gds) |
 | rtl/ | sequencer RTL and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD-flow-scripts design folder (config.mk, constraint.sdc, post-CTS hook) |
 | benches/ | ngspice decks and the Tcl drivers of the command benches; fc_loop.sp and bias_loop.sp are block-level loop benches used while designing, which loops.sp replaces in sign-off |
 | tcl/ | record reading, rotation average and two-point trim (package cistemp::post) |
 | tests/ | Tcl tests, with their records in tests/cases, and the planted faults in tests/faults |
@@ -125,7 +126,7 @@ The CI run fits its 30 minutes because signoff runs each corner, point set and m
 
 ## Tools
 
-The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Verilator, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. The sky130A kit is read from PDK_ROOT. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync) and stops if a tool that no registry serves is missing.
+The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Verilator, OpenROAD, Yosys, KLayout, python3 with yaml, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. The sky130A kit is read from PDK_ROOT and OpenROAD-flow-scripts from FLOW_HOME. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync, time) and stops if a tool that no registry serves is missing.
 
 ## Use
 
@@ -133,6 +134,7 @@ The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Ve
 make          # netlists, the sequencer library, and one DEM rotation of the whole channel at tt, with its reading in C
 make check    # the Tcl tests, then signoff run on every configuration in signoff/, then the pending list
 make layout   # the drawn DEM unit array, from layout/cistemp_demarray.tcl into build/layout
+make flow     # the sequencer through the stock OpenROAD flow on sky130hd and its slow and fast timing, in build/flow
 make crossings  # each block's shortest bench at the crossings of process, supply, temperature and passives, into doc/crossings.md
 ```
 

@@ -108,3 +108,53 @@ Results with the reset opening in cycle 8, from `signoff sim signoff/cistemp.tom
 | ff, 2.0 V, 125 °C | 0 | 2.1 |
 
 Part of each run (about 0.9 s on a loaded machine) is spent loading the models. In the first cut, a copy of the deck with two expected levels changed reported 4 mismatches, and a build without `--x-initial-edge`, whose registers miss the reset that is low from t = 0, reported 67. A build of the earlier RTL, whose reset stayed closed to cycle 18, reports 6 mismatches at commit bdca2c9 against this table (RST in cycles 8, 17 and 18 of both conversions).
+
+## Physical implementation
+
+The sequencer goes through the stock OpenROAD-flow-scripts flow on sky130hd. `flow/cistemp_seq/` holds its `config.mk`, `constraint.sdc` and a post-CTS hook, and `benches/flow.tcl` runs the flow and then times the routed block. `make flow` runs it in `build/flow`, and the signoff bench `flow` runs the same script in its own run folder.
+
+Flow settings:
+
+- Synthesis reads the RTL through slang and maps for area, because the 500 ns period does not constrain the logic.
+- The flow repairs against two corners, slow (`sky130_fd_sc_hd__ss_n40C_1v60`) and fast (`sky130_fd_sc_hd__ff_n40C_1v95`), the ends of the 1.6 to 2.0 V supply. At 1.6 V the cells are slower at -40 °C than at 100 °C, and at 1.95 V they are faster at -40 °C.
+- Hold is repaired with a margin of 0.1 ns (`HOLD_SLACK_MARGIN`).
+- The core is square at 40 % utilization with a 2 µm margin, and the placement density is 0.6.
+- `sky130_fd_sc_hd__clkdlybuf4s15_1` and `clkdlybuf4s18_1` are not used, because Magic finds licon.8a inside both (see `doc/notes/flow_clkdlybuf_licon.md`).
+- Timing repair waits for the clock tree (`SKIP_CTS_REPAIR_TIMING = 1`). The post-CTS hook reads the SDC again with `clock_tree_built` set, so the port delays count from the registers' mean clock arrival, then repairs setup and hold and legalizes.
+- The flow runs on 2 cores. No seed is set, and two runs at the same settings gave the same figures.
+
+| Constraint | Value |
+|---|---|
+| clk | 500 ns period, propagated once the tree is built |
+| Clock uncertainty | 0.2 ns setup, 0.05 ns hold |
+| Derate | 0.95 early and 1.05 late, on cells and nets |
+| Input delay (mode, hold, site, rst_n) | 0 to 100 ns from the mean clock arrival |
+| Output delay | 0 to 100 ns from the mean clock arrival |
+| Input driver | sky130_fd_sc_hd__buf_2 |
+| Output load | 20 fF |
+
+The I/O delays are 20 % of the period. RST_N is released by a synchroniser on this clock in the SoC, so it takes the same budget as the data inputs and is checked for recovery and removal at the registers' asynchronous pins.
+
+After the flow, the script opens `6_final.odb` with the flow's SPEF (OpenRCX, the platform's nominal rules) in two OpenROAD sessions, one with the slow corner's Liberty alone and one with the fast corner's. Each session reads `constraint.sdc`, stops if `check_setup` finds an unconstrained path, and reports the worst setup slack (recovery included) and the worst hold slack (removal included). The derate is read back from the session with `write_sdc`, so `derate_pct` is the one that was timed. `violations` is the detailed router's count after its last pass plus the antenna nets of the check that follows it, both from `5_2_route.log`. A failed flow step, a missing result or report, or a line that does not parse ends the script with a non-zero status.
+
+Results from `signoff sim signoff/cistemp.toml flow --corner tt` at commit 8550e7e:
+
+| Figure | Slow | Fast | Printed |
+|---|---|---|---|
+| setup_slack_ns | 396.952 | 398.876 | 396.952 |
+| hold_slack_ns | 0.434 | 0.237 | 0.237 |
+| derate_pct | 5 | 5 | 5 |
+| violations | | | 0 |
+
+The block is 84.4 µm by 84.4 µm. Its 354 cells and 77 tap cells cover 3023 µm², 48 % of the 6314 µm² core:
+
+| Cells | Count | Area (µm²) |
+|---|---|---|
+| Registers | 49 | 1243.7 |
+| Multi-input gates | 229 | 1148.6 |
+| Inverters | 44 | 165.2 |
+| Timing repair buffers | 24 | 232.7 |
+| Clock buffers and inverter | 8 | 136.4 |
+| Tap cells | 77 | 96.3 |
+
+The flow's steps took 71 s and the whole bench 1 min 43 s of wall time on the shared machine. The worst hold path at the fast corner is the removal check of RST_N at a register of the cycle count, behind a delay gate that hold repair added. Its clock arrives 28 ps after that of the register that the port delays count from. The GDS of this run is clean in Magic's full DRC and in the platform's KLayout deck with the front-end rules enabled.
