@@ -74,6 +74,7 @@ proc knee_factor {current knee} {
 
 proc fit_pnp {points temperature} {
     global boltzmann charge
+    if {[llength $points] < 5} { error "pnp fit: [llength $points] points cannot fix three parameters and a knee" }
     set best {}
     set knees [list 0]
     for {set step 0} {$step <= 60} {incr step} { lappend knees [expr {1e-5 * 10.0 ** ($step / 20.0)}] }
