@@ -56,3 +56,7 @@ The OTA of doc/notes/fc_gm_doubled.md speeds the input's fall, so COFF's drive w
 | L 187 | +0.195 C | +0.112 C | +0.053 C | +0.034 C | 0.008 C |
 
 The spread between 25 and 45 C at ss_cold stays near 0.105 C whatever RO is, so the best balance leaves about 0.054 C there, just above the 0.05 C row. RO is now L 157 (143 kOhm), and the CI run of commit 4b1a0be reads +0.0535 C and -0.0502 C at 25 and 45 C at ss_cold, 0.017 C at tt and 0.003 C at ff_hot. The two fixes above still stand, and the OTA has little current left for the first (the channel draws 110.1 uA of the 120 uA allowed at tt in that run).
+
+## A drive resistor that follows r_e, considered
+
+The kit's isolated p-well resistor (res_iso_pw) has a first-order temperature coefficient of 0.353 %/K, close to the 0.38 %/K that RO would need to follow r_e (1/T plus res_high_po's 0.051 %/K), so COFF's time constant would follow the emitter's over 25 to 45 C. Its sheet resistance moves by +27 % and -27 % at the res high and low corners, where res_high_po, which sets r_e through the unit current, moves by about 14 %. At ss_cold (res high) RO would then run 12 % long against r_e, and the RO sweep above puts a 7 % change at 0.04 C at 25 C, so the balance would be lost at the very corner the row is judged at. It was not built.
