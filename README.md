@@ -112,21 +112,24 @@ The CI run fits its 30 minutes because signoff runs each corner, point set and m
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, generated from xschem/src/CELL.net by tools/sch_from_net.tcl |
+| xschem/ | drawn leaf schematics, one block a file |
 | spice/ | hand-written levels above the leaves: cistemp_bias, cistemp_dem, cistemp_pga, cistemp_core, cistemp and the sequencer's d_cosim link |
 | layout/ | Magic Tcl script of the drawn DEM unit array (`make layout` writes build/layout/cistemp_demarray.gds) |
 | rtl/ | sequencer RTL and its d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the analog core (doc/model.md) |
+| tb/ | SystemVerilog benches: the sequencer's self-checking bench and reset test, and the model's record writer |
+| records/ | configuration of the model's long records, which `make records` runs outside CI |
 | flow/ | the sequencer's OpenROAD-flow-scripts design folder (config.mk, constraint.sdc, post-CTS hook) |
 | benches/ | ngspice decks and the Tcl drivers of the command benches; fc_loop.sp and bias_loop.sp are block-level loop benches used while designing, which loops.sp replaces in sign-off |
 | tcl/ | record reading, rotation average and two-point trim (package cistemp::post) |
 | tests/ | Tcl tests, with their records in tests/cases, and the planted faults in tests/faults |
-| tools/ | schematic generator, README results copy, the layout picture and the crossings run |
+| tools/ | README results copy, datasheet table and plots, records table, the layout picture and the crossings run |
 | signoff/ | sign-off configurations (the channel and the drawn array), the locked limits and the pending list |
-| doc/ | sequencer table, design review table, crossings record, layout picture and design notes |
+| doc/ | datasheet and its plots, model, sequencer table, design review table, crossings and model records, layout picture and design notes |
 
 ## Tools
 
-The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Verilator, OpenROAD, Yosys, KLayout, python3 with yaml, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. The sky130A kit is read from PDK_ROOT and OpenROAD-flow-scripts from FLOW_HOME. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync, time) and stops if a tool that no registry serves is missing.
+The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Verilator, Icarus Verilog (iverilog and vvp), OpenROAD, Yosys, KLayout, python3 with yaml, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. The sky130A kit is read from PDK_ROOT and OpenROAD-flow-scripts from FLOW_HOME. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync, time) and stops if a tool that no registry serves is missing.
 
 ## Use
 
@@ -136,6 +139,8 @@ make check    # the Tcl tests, then signoff run on every configuration in signof
 make layout   # the drawn DEM unit array, from layout/cistemp_demarray.tcl into build/layout
 make flow     # the sequencer through the stock OpenROAD flow on sky130hd and its slow and fast timing, in build/flow
 make crossings  # each block's shortest bench at the crossings of process, supply, temperature and passives, into doc/crossings.md
+make records  # the model's long records (linearity in 5 C steps, DEM running and stopped, noise against rotations), into doc/records.md
+make plots    # the datasheet's plots, from a sign-off run and a records run (needs python3 with matplotlib)
 ```
 
 `signoff sim signoff/cistemp.toml BENCH --corner tt` runs one bench at one corner while designing.

@@ -109,6 +109,21 @@ Results with the reset opening in cycle 8, from `signoff sim signoff/cistemp.tom
 
 Part of each run (about 0.9 s on a loaded machine) is spent loading the models. In the first cut, a copy of the deck with two expected levels changed reported 4 mismatches, and a build without `--x-initial-edge`, whose registers miss the reset that is low from t = 0, reported 67. A build of the earlier RTL, whose reset stayed closed to cycle 18, reports 6 mismatches at commit bdca2c9 against this table (RST in cycles 8, 17 and 18 of both conversions).
 
+## Self-checking bench and reset test
+
+`tb/cistemp_seq_tb.sv` runs the RTL in Icarus with the real-number model (`model/cistemp_model.sv`) on its outputs and the ideal parameters of `tests/cases/model_ideal_27c.params`. It keeps its own copy of the table above, with a cycle count, the taken MODE and SITE and one pointer for each site and mode, and checks:
+
+- every output in the middle of every cycle, and 1 ns after RST_N falls, against that table;
+- that no analog control moves on the edge where SAMPLE falls, and that no output moves away from a rising clock edge while RST_N is high;
+- that eight conversions of each site and mode use all eight units, with the site and mode changed at every conversion (64 conversions, inputs changed in mid-conversion);
+- that HOLD keeps the unit of a site and mode for three conversions;
+- that a reset in mid-conversion, 130 ns after a clock edge, returns the outputs to their reset values at once and the pointers to unit 0;
+- that every conversion of the model reads 27.00 °C within 0.01 °C in both ranges.
+
+It prints `failures = N`. `tb/cistemp_seq_reset_tb.sv` starts with every input and RST_N unknown, asserts RST_N between clock edges, and looks at every output bit 1 ns after every clock edge from then on, through a conversion of every site and mode, a second reset and every combination again. It prints `unknown_outputs = N`. `benches/sequencer.tcl` compiles and runs both (the signoff bench `sequencer`).
+
+Copies of the RTL with a slip were caught by the bench: the pointer of the next site and mode moved on (the planted fault `seq_pointer_next_combination`), the reset opened one cycle late, OFF rose one cycle early, and HOLD ignored. A copy whose reset left pointer 7 unset was caught by the reset test (648 unknown output samples).
+
 ## Physical implementation
 
 The sequencer goes through the stock OpenROAD-flow-scripts flow on sky130hd. `flow/cistemp_seq/` holds its `config.mk`, `constraint.sdc` and a post-CTS hook, and `benches/flow.tcl` runs the flow and then times the routed block. `make flow` runs it in `build/flow`, and the signoff bench `flow` runs the same script in its own run folder.
