@@ -1,6 +1,6 @@
 # MODEL RECORDS
-# The long records of the real-number model, outside CI: linearity at every corner and DEM records on
-# mismatch samples at the typical corner. doc/records.md is written from the run.
+# The long records of the real-number model, outside CI: linearity at every corner, and DEM records at
+# 27 C on five mismatch samples at each corner's process and supply. doc/records.md is written from the run.
 .PHONY: records
 records: build
 	git describe --always --dirty > build/records.commit

@@ -121,18 +121,22 @@ def plot_noise(records_run, outdir):
                      if folder not in CORNERS)
     if not samples:
         raise SystemExit("no mismatch samples in the records run")
-    figure, axis = plt.subplots(figsize=(5, 3.6))
-    for index, sample in enumerate(samples):
+    figure, axis = plt.subplots(figsize=(5.5, 3.8))
+    labelled = set()
+    for sample in samples:
+        corner = sample.rsplit("_sample_", 1)[0]
         values = figures(os.path.join(records_run, "spec", "records", sample, "command.log"))
         rotations = [count / 8 for count in counts]
-        axis.loglog(rotations, [values[f"running_noise_{count}_c"] for count in counts], "-o", color="tab:blue",
-                    markersize=3, alpha=0.7, label="DEM running" if index == 0 else None)
-        axis.loglog(rotations, [values[f"stopped_noise_{count}_c"] for count in counts], "-s", color="tab:orange",
-                    markersize=3, alpha=0.7, label="DEM stopped" if index == 0 else None)
+        for state, marker, style in (("running", "o", "-"), ("stopped", "s", ":")):
+            label = f"DEM {state}, {corner}"
+            axis.loglog(rotations, [values[f"{state}_noise_{count}_c"] for count in counts], style + marker,
+                        color=COLOURS[corner], markersize=3, alpha=0.6,
+                        label=label if label not in labelled else None)
+            labelled.add(label)
     axis.axhline(0.12, color="black", linestyle="--", linewidth=0.8, label="limit, one rotation")
     axis.set_xlabel("Rotations averaged (8 conversions each)")
     axis.set_ylabel("Noise, rms (°C)")
-    axis.set_title(f"Model, tt, 27 °C, {len(samples)} mismatch samples")
+    axis.set_title(f"Model at 27 °C, {len(samples)} mismatch samples")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# Writes the specification table of doc/datasheet.md, between its spec markers, from the table.md of a
+# sign-off run and, where given, the values.csv of a run with every block from its schematic (signoff sim
+# --schematic), read at the corner of the sign-off run's worst.
+# Usage: tclsh tools/datasheet_table.tcl RUN_LABEL TABLE [SCHEMATIC_LABEL SCHEMATIC_VALUES]
+
+proc fail {message} {
+    puts stderr "datasheet_table: $message"
+    exit 1
+}
+
+lassign $argv label table schematic_label schematic_values
+if {$label eq {} || $table eq {} || ($schematic_label ne {} && $schematic_values eq {})} {
+    puts stderr "usage: datasheet_table.tcl RUN_LABEL TABLE \[SCHEMATIC_LABEL SCHEMATIC_VALUES\]"
+    exit 2
+}
+
+# Rows of a table.md, by their first column: {limit worst unit where status}
+proc read_table {path} {
+    if {![file readable $path]} { fail "no table at $path" }
+    set file [open $path]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    if {![string match "| Row |*" [lindex $lines 0]]} { fail "$path does not start with the table's header" }
+    set rows [dict create]
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 8} { fail "$path: cannot read '$line'" }
+        lassign $cells row limit worst unit where least greatest status
+        dict set rows $row [list $limit $worst $unit $where $status]
+    }
+    return $rows
+}
+
+# Values of a values.csv, by row name and corner
+proc read_values {path} {
+    if {![file readable $path]} { fail "no values at $path" }
+    set file [open $path]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$path does not start with the values' header" }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != 5} { fail "$path: cannot read '$line'" }
+        dict set values [lindex $cells 0] [lindex $cells 1] [lindex $cells 2]
+    }
+    return $values
+}
+
+# The name and figure of each row, from the [[spec]] entries of the configuration and its lock.
+proc read_figures {paths} {
+    set figures [dict create]
+    foreach path $paths {
+        if {![file readable $path]} { fail "no configuration $path" }
+        set file [open $path]
+        set text [read $file]
+        close $file
+        foreach block [split [regsub -all {\n(?=\[)} $text "\x01"] \x01] {
+            if {![string match {\[\[spec\]\]*} $block]} continue
+            if {[regexp -line {^name = "([^"]+)"} $block -> name] && [regexp -line {^figure = "([^"]+)"} $block -> figure]
+                    && [regexp -line {^about = "([^"]+)"} $block -> about]} {
+                dict set figures $about [list $name $figure]
+            }
+        }
+    }
+    return $figures
+}
+
+# Benches whose netlist holds the drawn DEM array
+set with_array {function current spread wide zoom supply noise settle model loops fc_kick}
+
+proc source_of {figure} {
+    global with_array
+    set bench [lindex [split $figure .] 0]
+    switch -- $bench {
+        model     { return "model, parameters from transistors" }
+        sequencer { return "RTL in Icarus" }
+        flow      { return "routed sequencer, OpenSTA" }
+        seq_cosim { return "RTL in ngspice through d_cosim, kit cells" }
+    }
+    if {$bench in $with_array} { return "transistors, DEM array extracted" }
+    return "transistors, block alone"
+}
+
+set rows [read_table $table]
+set schematic [expr {$schematic_values ne {} ? [read_values $schematic_values] : [dict create]}]
+set figures [read_figures {signoff/cistemp.limits.toml signoff/cistemp.toml}]
+
+set lines {}
+lappend lines "Written by tools/datasheet_table.tcl from spec/table.md of $label[expr {$schematic_label ne {} ? ", with the DEM array's schematic column from $schematic_label" : {}}]."
+lappend lines ""
+lappend lines "| Row | Limit | Worst | DEM array from its schematic | Unit | Where | From | Status |"
+lappend lines "|---|---|---|---|---|---|---|---|"
+dict for {row values} $rows {
+    lassign $values limit worst unit where status
+    if {![dict exists $figures $row]} { fail "row '$row' is in no \[\[spec\]\] of the configuration" }
+    lassign [dict get $figures $row] name figure
+    set source [source_of $figure]
+    set other "—"
+    if {[dict exists $schematic $name $where]} { set other [dict get $schematic $name $where] }
+    lappend lines "| $row | $limit | $worst | $other | $unit | $where | $source | $status |"
+}
+
+set path doc/datasheet.md
+if {![file readable $path]} { fail "no $path" }
+set file [open $path]
+set text [read $file]
+close $file
+set begin "<!-- spec begin -->"
+set end "<!-- spec end -->"
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} { fail "$path has no spec markers" }
+set text "[string range $text 0 [expr {$first - 1}]]$begin\n[join $lines \n]\n[string range $text $last end]"
+set file [open $path w]
+puts -nonewline $file $text
+close $file
