@@ -58,7 +58,7 @@ if {$env(SIGNOFF_SEED) eq {}} {
         if {[catch {cistemp::post::rotations [cistemp::post::read_record $record]} averages]} { fail $averages }
         foreach average $averages {
             set celsius [cistemp::post::temperature $mode [dict get $average reading]]
-            puts [format "%s_raw_%s_c = %.4f" $range [string map {- m} [dict get $average temperature]] $celsius]
+            puts [format "%s_raw_%s_c = %.4f" $range [string map {- m} [format %g [dict get $average temperature]]] $celsius]
         }
         set signed [trim $record $low $high]
         puts [format "%s_trim_error_signed_c = %.4f" $range $signed]

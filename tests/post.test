@@ -34,6 +34,9 @@ test trim-ideal {an ideal PTAT record trims to no error} -body {
 test trim-worst-hot {worst error -0.45 C at 125 C} -body {
     near [trim_of wide_worst_hot.rec 0 85] -0.45 1e-6
 } -result 1
+test trim-worst-decimal {temperatures written as 0.000000 and 85.000000 still find their trim points} -body {
+    near [trim_of wide_worst_hot_decimal.rec 0 85] -0.45 1e-6
+} -result 1
 test trim-worst-cold {worst error -0.45 C at -40 C, same figures in the other order} -body {
     near [trim_of wide_worst_cold.rec 0 85] -0.45 1e-6
 } -result 1

@@ -113,7 +113,7 @@ proc cistemp::post::trim_error {averages low high {vref 0.35}} {
     }
     set ends {}
     foreach point [list $low $high] {
-        set found [lsearch -all -inline -index 0 -real $measured $point]
+        set found [lsearch -all -inline -exact -index 0 -real $measured $point]
         if {[llength $found] != 1} { error "trim point $point C is not in the record exactly once" }
         lappend ends [lindex $found 0 1]
     }

@@ -20,7 +20,7 @@ proc write_record {name lines} {
 }
 
 # One rotation a temperature. residual: C added to the true temperature; gain and offset act on the reading.
-proc rotation_lines {mode temperatures residuals gain offset {order ab}} {
+proc rotation_lines {mode temperatures residuals gain offset {order ab} {style %g}} {
     global per_kelvin vref mismatch
     set lines {}
     set g [expr {$mode ? 48 : 12}]
@@ -31,7 +31,7 @@ proc rotation_lines {mode temperatures residuals gain offset {order ab}} {
             set vout_a [expr {$vref + 0.001 * $pointer}]
             set vout_b [expr {$vout_a + $step}]
             if {$order eq "ba"} { lassign [list $vout_b $vout_a] vout_a vout_b }
-            lappend lines [format "%d %g %d %.9f %.9f" $mode $temperature $pointer $vout_a $vout_b]
+            lappend lines [format "%d $style %d %.9f %.9f" $mode $temperature $pointer $vout_a $vout_b]
         }
     }
     return $lines
@@ -42,6 +42,8 @@ set zoom {25 30 35 40 45}
 
 # KNOWN ANSWERS
 write_record wide_ideal.rec [rotation_lines 0 $wide {0 0 0 0 0 0 0 0} 1.0 0.0]
+# Temperatures written with six decimals, as the model's records have them.
+write_record wide_worst_hot_decimal.rec [rotation_lines 0 $wide {0.30 0.10 0 -0.05 -0.10 0 0.20 -0.45} 1.03 0.002 ab %.6f]
 # Worst residual -0.45 C at 125 C, a larger positive one nowhere.
 write_record wide_worst_hot.rec [rotation_lines 0 $wide {0.30 0.10 0 -0.05 -0.10 0 0.20 -0.45} 1.03 0.002]
 # The same figures in the other order: worst -0.45 C at -40 C.
