@@ -55,3 +55,18 @@ proc run_deck {folder what} {
         if {[regexp $pattern $log line]} { fail "ngspice $what: $line (see $folder/run.log)" }
     }
 }
+
+# Every figure in NAMES that a run printed as 'name = number', as a dict. A missing one fails the bench.
+proc read_figures {path names} {
+    set file [open $path]
+    set log [read $file]
+    close $file
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+            fail "$path: no value for $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}

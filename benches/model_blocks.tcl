@@ -15,25 +15,10 @@ set reset_open 4.0e-6
 set cds_spacing [expr {$hold_b - $hold_a}]
 set conversion 20e-6
 
-# Every "name = number" that a run printed, as a dict. A name in NAMES that is missing fails the bench.
-proc printed {folder names} {
-    set file [open [file join $folder run.log]]
-    set log [read $file]
-    close $file
-    set values [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-            fail "[file tail $folder]: no figure $name (see $folder/run.log)"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 proc block_run {folder title lines parts names} {
     write_deck $folder $title $lines $parts
     run_deck $folder "in [file tail $folder]"
-    return [printed $folder $names]
+    return [read_figures [file join $folder run.log] $names]
 }
 
 # PNP FIT

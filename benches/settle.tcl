@@ -91,20 +91,6 @@ proc run_point {label temperature mode} {
     return [read_figures [file join $folder run.log] {a0 a1 a2 b0 b1 b2 out_min_v}]
 }
 
-proc read_figures {path names} {
-    set file [open $path]
-    set log [read $file]
-    close $file
-    set values [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-            fail "$path: no value for $name"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 # SETTLING ERROR
 # Leakage on the virtual ground ramps a held output. Two later reads, stretch apart, give the ramp,
 # and the settled value at the hold instant is the ramp taken back to it.
