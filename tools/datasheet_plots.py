@@ -156,7 +156,7 @@ def plot_settling(signoff_run, outdir, workdir):
     text = text.replace("\n.endc", "\nwrdata settle_out.txt v(out_b) v(adc_b)\n.endc", 1)
     with open(os.path.join(workdir, "deck.sp"), "w") as deck:
         deck.write(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=os.path.join(signoff_run, "spice"))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(signoff_run, "spice")))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=environment,
                             capture_output=True, text=True)
     if result.returncode != 0 or not os.path.exists(os.path.join(workdir, "settle_out.txt")):
@@ -171,7 +171,9 @@ def plot_settling(signoff_run, outdir, workdir):
     cycle = 0.5
     start, hold = 60 * cycle, 79 * cycle
     window = [(t, v) for t, v in zip(time, out) if start - 1 <= t <= hold]
-    final = min(window, key=lambda point: abs(point[0] - hold))[1]
+    # The settle bench's residual at the hold, with the leakage ramp taken out, gives the settled level.
+    residual = figures(os.path.join(signoff_run, "spec", "settle", "ss_cold", "command.log"))["phase_b_zoom_25_mv"]
+    settled = min(window, key=lambda point: abs(point[0] - hold))[1] - 1e-3 * residual
     band = 1e3 * 0.05 * 48 * PER_KELVIN
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
     axes[0].plot([t - start for t, _ in window], [v for _, v in window], color="tab:blue")
@@ -179,12 +181,13 @@ def plot_settling(signoff_run, outdir, workdir):
     axes[0].set_xlabel("Time from phase B's start (µs)")
     axes[0].set_ylabel("OUT (V)")
     tail = [(t, v) for t, v in window if t >= hold - 3]
-    axes[1].plot([t - start for t, _ in tail], [1e3 * (v - final) for _, v in tail], color="tab:blue")
+    axes[1].plot([t - start for t, _ in tail], [1e3 * (v - settled) for _, v in tail], color="tab:blue")
     for sign in (1, -1):
         axes[1].axhline(sign * band, color="black", linestyle="--", linewidth=0.8)
-    axes[1].set_title("Last 3 µs against OUT at the hold, ±0.05 °C band")
+    axes[1].axvline(hold - start, color="grey", linewidth=0.8)
+    axes[1].set_title("Last 3 µs, against the settled level")
     axes[1].set_xlabel("Time from phase B's start (µs)")
-    axes[1].set_ylabel("OUT - OUT(hold) (mV)")
+    axes[1].set_ylabel("OUT - settled (mV), ±0.05 °C dashed")
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -90,7 +90,7 @@ set figures [read_figures {signoff/cistemp.limits.toml signoff/cistemp.toml}]
 set lines {}
 lappend lines "Written by tools/datasheet_table.tcl from spec/table.md of $label[expr {$schematic_label ne {} ? ", with the DEM array's schematic column from $schematic_label" : {}}]."
 lappend lines ""
-lappend lines "| Row | Limit | Worst | DEM array from its schematic | Unit | Where | From | Status |"
+lappend lines "| Row | Limit | Worst, sign-off run | DEM array from its schematic | Unit | Where | From | Status |"
 lappend lines "|---|---|---|---|---|---|---|---|"
 dict for {row values} $rows {
     lassign $values limit worst unit where status

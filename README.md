@@ -52,7 +52,7 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every channel figure below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met, and parts not built, are listed in signoff/pending.
 
 <!-- results begin -->
-Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 2c3fee8 (.ci/run on a clean clone, 2026-12-21, SIGNOFF OPEN; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 44f451a (.ci/run on a clean clone, 2026-12-21, SIGNOFF OPEN; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,26 +61,26 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 2c
 | Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1979 | °C | ff_hot | 0.1608 | 0.1979 | met on the schematic |
 | Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0138 | °C | ff_hot | 0.0007 | 0.0138 | met on the schematic |
 | Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0138 | °C | ff_hot | 0.0007 | 0.0138 | met on the schematic (stretch) |
-| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.060021 | °C | tt, sigma of 30 samples | 0.060021 | 0.060021 | met on the schematic |
-| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.060021 | °C | tt, sigma of 30 samples | 0.060021 | 0.060021 | met on the schematic (stretch) |
-| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.8041 | °C | tt, sigma of 30 samples | 1.8041 | 1.8041 | measured on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.060822 | °C | tt, sigma of 30 samples | 0.060822 | 0.060822 | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.060822 | °C | tt, sigma of 30 samples | 0.060822 | 0.060822 | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7808 | °C | tt, sigma of 30 samples | 1.7808 | 1.7808 | measured on the schematic (stretch) |
 | Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1322 | °C | ff_hot | 0.085 | 0.1322 | met on the schematic |
 | Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2895 | °C | ff_hot | 0.1734 | 0.2895 | met on the schematic |
 | Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.1018 | °C | ff_hot | 0.0608 | 0.1018 | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 |  | °C |  |  |  | not measured |
+| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.1013 | °C | ff_hot | 0.0607 | 0.1013 | met on the schematic |
 | PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0535 | °C | ss_cold | 0.0535 | 0.0535 | missed on the schematic |
 | Supply current, averaged over one conversion of a transient | at most 120 | 110.14 | uA | tt | 110.14 | 110.14 | met on the schematic |
 | Phase margin of the V-to-I loop | at least 60 | 119.55 | deg | ff_hot | 119.55 | 121.29 | met on the schematic |
 | Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | deg | ff_hot | 68.899 | 74.849 | met on the schematic |
 | Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 7.3068 | us | ss_cold | 4.905 | 7.3068 | met on the schematic |
-| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 |  | °C |  |  |  | not measured |
-| Failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Derate applied to cells and nets in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0535 | °C | ss_cold | 0.0037 | 0.0535 | missed on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.007 | °C | ss_cold | 0.0041 | 0.007 | met on the schematic |
+| Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | ns | tt | 396.95 | 396.95 | met |
+| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
+| Derate applied to cells and nets in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
+| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0535 | °C | ss_cold | 0.0041 | 0.0535 | missed on the schematic |
 | Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | kOhm | ss_cold | 0.83607 | 3.1231 | met on the schematic |
 | Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | V | ss_cold | 0.0066968 | 0.025185 | met on the schematic |
 | Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | nA | ff_hot | 0.0025886 | 0.15427 | met on the schematic |
@@ -91,11 +91,13 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 2c
 
 ## Open items
 
-Every transistor row of the channel is met but one (CI run of commit 2c3fee8). Settling reads 0.0535 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md). The project row settling_corners misses on the same figure.
+Every row of the specification is built, and every row is met but one (CI run of commit 44f451a). Settling reads 0.0535 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md, which records the attempts). The project row settling_corners misses on the same figure.
 
 The crossings run outside CI (doc/crossings.md) found two more cases at 125 C with res and cap high. The OTA's open-loop gain at OUT = VREF fell to 87 dB, and the OTA's fold level was mended (doc/notes/fc_fold_level_res_corner.md). Gain 12 still settles 0.6 to 0.8 mV short at 1.6 V there, which stands in signoff/pending with its figures.
 
-The real-number model, the sequencer's own bench and reset test, the planted faults that go with them and the datasheet are not built yet. All of these stand in signoff/pending, which `make check` prints. The leaf schematics are still generated from xschem/src rather than drawn (doc/design_review.rst, last row).
+One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets, and the move could not be repeated (doc/notes/loops_reset_open_order.md). It stands in signoff/pending until its cause is found.
+
+The model, the sequencer's bench, reset test and flow, and all four planted faults are in the sign-off run. The datasheet is doc/datasheet.md. All open items stand in signoff/pending, which `make check` prints.
 
 ## Run time
 

@@ -53,6 +53,10 @@ From `signoff sim signoff/cistemp.toml model sequencer --corner tt,ss_cold,ff_ho
 
 The readings are untrimmed, about 1.7 % high. About 1.3 % is the pnp's own ΔV_BE (its ideality of 1.011 and r_E of 7 to 25 Ω), and 0.4 to 0.8 % is the PGA's residue ε at the hold, which the model carries as a parameter. The noise bench's .noise estimate of the averaged noise at ff_hot was 0.1018 °C, against the model's 0.1013 °C.
 
+## Away from the corner's temperature
+
+The wide bench of the transistors reads eight temperatures at each corner's process and supply, and `make records` runs the model at the same process and supply every 5 °C (doc/records.md, run on commit 64357f9). Against the CI run of commit 44f451a, the model's untrimmed reading is within 0.037 °C of the transistors' at every temperature with tt and ff_hot's process and supply. With ss_cold's (ss, 1.6 V, res and cap high) it reads 0.033 °C high at 50 °C, 0.074 °C at 85 °C, 0.121 °C at 105 °C and 0.190 °C at 125 °C. There the gain-12 settling falls short (doc/crossings.md, crossing_settling_passives_high in signoff/pending), and the PGA bench's residue, taken with the bench's own current sources, follows it only in part. After the two-point trim the difference is 0.071 °C at most. The locked row compares the two only at each corner's own temperature.
+
 ## Limits of the model
 
 - The sites are taken as equal, and the model's pnp is site 0's.

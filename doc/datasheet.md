@@ -1,0 +1,167 @@
+# cistemp datasheet
+
+cistemp is a temperature-sensing channel for a wearable vital-signs SoC on SKY130 (sky130A). A substrate pnp is biased in turn at 8 uA and 1 uA by a dynamic-element-matched array of eight pfet units, and its emitter step, ΔV_BE = (kT/q) ln 8, is amplified by a correlated-double-sampling switched-capacitor PGA into the SoC's ADC. The channel has a wide range for die and battery monitoring and a zoomed range for skin temperature, four pnp sites behind a force/sense mux, and its own sequencer. The SoC supplies the reference voltage, the clock and the ADC.
+
+| Range | MODE | Temperatures | Gain | OUT above VREF | Trim points |
+|---|---|---|---|---|---|
+| Wide | 0 | -40 to 125 °C | 12 | 0.50 to 0.86 V | 0 and 85 °C |
+| Zoomed | 1 | 25 to 45 °C | 48, less 7 VREF | about 0.12 to 0.29 V | 25 and 45 °C |
+
+## Block diagram
+
+```
+            VREF 0.35 V                      VDD 1.6-2.0 V
+              |                                |
+        +-----v------+  VBP, VBC    +----------v---------+  FORCE  +-----------+  E0..E3   4 sites,
+        | bias       |------------->| DEM unit array     |-------->| mux       |---------> 4 x pnp_05v5
+        | V-to-I     |              | 8 units, steering, |         | 4:1 force |<---------  W3p40L3p40
+        | Miller OTA |--IBP------+  | dump, dummies      |         | 4:1 sense |   SENSE
+        +------------+           |  +---------^----------+         +-----^-----+     |
+                                 |            | EN[7:0]                  | SEL[3:0]  |
+                                 |  +---------+--------------------------+---+      |
+  CLK, RST_N, MODE,              |  | sequencer (SystemVerilog)               |      |
+  SITE[1:0], HOLD -------------->|  | pointer per site and mode, CDS phases   |      |
+                                 |  +---+------------------------+------------+      |
+                                 |      | RST, OFF, GAIN         | SAMPLE            |
+                                 |  +---v------------------------|-----------+       |
+                                 +->| PGA: C1 24 pF, C2 2/0.5 pF, COFF 3.5 pF <------+
+                                    | gain-boosted folded-cascode OTA |------> OUT (2 pF ADC)
+                                    +--------------------------------+
+```
+
+The bias forces VREF onto a res_high_po resistor and mirrors 1 uA into each unit through a cascoded pfet mirror. In phase A all eight units drive the selected site. In phase B one unit drives it and the other seven go to a dump site, and the sequencer moves that unit on at every conversion of each site and mode. The mux carries the current through its force gates, and the PGA samples the emitter through separate sense gates that carry no current. The PGA's reset opens in phase A before the ADC's first sample, so its frozen charge, injection and offset are in both samples and cancel. In the zoomed range COFF is driven from 0 to VREF in phase B and takes 7 VREF off the output.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.6 to 2.0 V | one supply for the analog blocks and their drivers |
+| VREF | input | 0.35 V | forced on the bias resistor; the PGA's reference and the zoom offset |
+| CLK | input | 2 MHz | sequencer clock |
+| RST_N | input | digital | asynchronous reset, active low, released by a synchroniser on CLK |
+| MODE | input | digital | 0 wide range, 1 zoomed range, taken at the start of a conversion |
+| SITE[1:0] | input | digital | pnp site, taken at the start of a conversion |
+| HOLD | input | digital | 1 stops the DEM pointers |
+| OUT | output | analog | PGA output, into the ADC's 2 pF sampling capacitor |
+| SAMPLE | output | digital | the ADC tracks OUT while SAMPLE is high and holds it on each falling edge |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.6 to 2.0 V |
+| Temperature | -40 to 125 °C |
+| VREF | 0.35 V, from a source of 1 kΩ or less |
+| Clock | 2 MHz, 500 ns cycle |
+| ADC load | 2 pF of MIM behind its own sampling gate |
+| Conversion | 40 cycles, 20 us |
+| DEM rotation | eight conversions of one site and mode, 160 us |
+
+## Conversion and reading
+
+A conversion is two phases of 10 us. Phase A drives all units into the site and phase B one unit. The ADC holds OUT at the ends of cycles 17 and 38, and the reading is the difference of the two held samples:
+
+R = Vout(B) - Vout(A) = G (k/q) ln 8 · T - MODE · 7 VREF
+
+with G = 12 in the wide range and 48 in the zoomed range. Before trim the temperature is T = (R + MODE · 7 VREF) / (G (k/q) ln 8) - 273.15. The average of one DEM rotation cancels the units' mismatch. A two-point trim removes the pnp's own gain and offset, which before trim put the wide reading about 1.7 % high. The sequencer's table, cycle by cycle, is in doc/sequencer.md. The post-processing of records, rotation averages and the trim are in tcl/cistemp/post.tcl, with tcl/bin/trim.tcl as the command.
+
+## What the channel asks of the SoC
+
+- VREF sets the zoomed reading's offset. The zoomed reading moves by 7 / (48 (k/q) ln 8) = 0.81 °C for each mV of VREF, so VREF's drift from 25 to 45 °C and its noise within a conversion set a floor under the zoomed accuracy. A drift of 0.1 mV over the zoomed range already takes 0.08 °C of the ±0.2 °C, and the trim cannot remove a drift that is not linear in temperature. The wide reading does not depend on VREF's value, which sets only the unit current and the PGA's common mode.
+- RST_N must rise away from a rising edge of CLK. In the SoC it comes from a reset already synchronised to CLK.
+- The ADC must hold OUT on the falling edge of SAMPLE and present no more than its 2 pF capacitor and gate to OUT. No analog control of the channel moves in the cycle after either falling edge.
+- MODE, SITE and HOLD may change at any time. They act from the next conversion.
+
+## Specification
+
+The figures below are from the sign-off run named in the table's first line. Every transistor figure is a simulation of the kit's models with junction areas and estimated wire loads. "DEM array extracted" means that the drawn DEM array is simulated from its extracted layout (capacitance only) and every other block from its schematic. signoff's own status column says "on the schematic" for these rows, because the other blocks are schematics. The column "DEM array from its schematic" gives the same row with the array's schematic in place of its layout, from a second run, where one was made. Rows of the model come from the real-number model with its parameters taken from transistor benches at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 2.0 V, 125 °C, res and cap low).
+
+<!-- spec begin -->
+Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 44f451a (.ci/run on a clean clone, 2026-12-21), with the DEM array's schematic column from `signoff sim signoff/cistemp.toml function wide zoom supply --schematic --corner tt,ss_cold,ff_hot` on commit 6a9adb9.
+
+| Row | Limit | Worst | DEM array from its schematic | Unit | Where | From | Status |
+|---|---|---|---|---|---|---|---|
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.648 | 1.617 | % | tt | transistors, DEM array extracted | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1596 | 2.1225 | % | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1979 | 0.2002 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0138 | 0.0135 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0138 | 0.0135 | °C | ff_hot | transistors, DEM array extracted | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.060822 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.060822 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7808 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1322 | 0.1322 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2895 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.1018 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.1013 | — | °C | ff_hot | model, parameters from transistors | met on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0535 | — | °C | ss_cold | transistors, DEM array extracted | missed on the schematic |
+| Supply current, averaged over one conversion of a transient | at most 120 | 110.14 | — | uA | tt | transistors, DEM array extracted | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 119.55 | — | deg | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | — | deg | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 7.3068 | — | us | ss_cold | transistors, block alone | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.007 | — | °C | ss_cold | model, parameters from transistors | met on the schematic |
+| Failures of the self-checking sequencer bench around the model | at most 0 | 0 | — |  | tt | RTL in Icarus | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 | — |  | tt | RTL in Icarus | met |
+| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 | — |  | tt | routed sequencer, OpenSTA | met |
+| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | — | ns | tt | routed sequencer, OpenSTA | met |
+| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | — | ns | tt | routed sequencer, OpenSTA | met |
+| Derate applied to cells and nets in the flow's timing | at least 5 | 5 | — | % | tt | routed sequencer, OpenSTA | met |
+| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0535 | — | °C | ss_cold | transistors, DEM array extracted | missed on the schematic |
+| Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | — | kOhm | ss_cold | transistors, block alone | met on the schematic |
+| Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | — | V | ss_cold | transistors, block alone | met on the schematic |
+| Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | — | nA | ff_hot | transistors, block alone | met on the schematic |
+| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.232 | — | dB | ff_hot vdd=1.6 | transistors, block alone | met on the schematic |
+| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.3693 | — | us | ss_cold | transistors, DEM array extracted | met on the schematic |
+| Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | — |  | tt | RTL in ngspice through d_cosim, kit cells | met on the schematic |
+<!-- spec end -->
+
+The DEM array's own row is the ratio of the eight units together to eight times one unit, with FORCE and DUMP loaded by pnp sites. signoff/cistemp_demarray.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen.
+
+| Row | Limit | Extracted (CI run of 44f451a) | Schematic (`signoff sim signoff/cistemp_demarray.toml demarray --schematic --corner tt,ss_cold,ff_hot`, commit 6a9adb9) | Where |
+|---|---|---|---|---|
+| dem_ratio | ±0.1 % | -0.0055 % | -0.0046 % | ff_hot |
+
+## Plots
+
+Reading against temperature in both ranges, from the model's records at every corner (lines) and the transistors' wide and zoom benches (points):
+
+![Reading against temperature](datasheet_reading.png)
+
+Error after the two-point trim, at each corner:
+
+![Error after trim](datasheet_trim_error.png)
+
+Noise of the reading against the number of DEM rotations averaged, from the model's long records at 27 °C on five mismatch samples at each corner's process and supply, with the DEM running and stopped:
+
+![Noise against rotations](datasheet_noise.png)
+
+OUT in phase B at the worst corner for settling (ss_cold, gain 48, 25 °C), from the settle bench's deck of the sign-off run, rerun with its waveform written:
+
+![Settling of OUT](datasheet_settling.png)
+
+The drawn DEM unit array (layout/cistemp_demarray.tcl), with its dummies and tap ring:
+
+![DEM unit array](cistemp_demarray.png)
+
+The plots are made by `make plots` (tools/datasheet_plots.py) from the sign-off run of the table above (the CI run of commit 44f451a) and the records run of doc/records.md.
+
+## Not met
+
+- Settling, 0.0535 °C at ss_cold against 0.05 °C (rows settling and settling_corners). Gain 12 settles to 0.002 °C. The residue is gain 48 at 25 °C (+0.0535 °C) and 45 °C (-0.0502 °C): the COFF drive's RC is fixed while the emitter's time constant follows r_e, and the gain-48 loop takes about 1.7 us to remove the difference of the two charges (the settling plot). The attempts and what would fix it are in doc/notes/pga_gain48_settling.md. Most of the residue is linear in temperature, and the zoomed two-point trim takes it out (zoomed error after trim 0.014 °C).
+- Outside the specification's corners, at 1.6 V and 125 °C with res and cap high, gain 12 settles 0.58 to 0.83 mV short (-0.27 to -0.39 °C), doc/crossings.md.
+- The loop bench's reset-point margin moved once with a redrawn leaf and could not be repeated (doc/notes/loops_reset_open_order.md). The row takes the booster loop, 68.9 deg worst, which did not move.
+- Every open item stands in signoff/pending.
+
+## Compared with the reference designs
+
+The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 °C, a 3σ Variation of ±0.7 °C in the Spatial Domain and a 3σ Variation of ±1 °C in the Temporal Domain" (A. Abarca and A. Theuwissen), section 5.1. The second is "A CMOS-Imager-Pixel-Based Temperature Sensor for Dark Current Compensation" (S. Xie, A. Abarca Prouza and A. Theuwissen), Table I, the title under which the first reference cites it; our copy carries no title line. Both are substrate-pnp sensors read through a PGA, with DEM and CDS in the first, built and measured in image-sensor processes. Their figures are measured on silicon, while every cistemp figure is simulated: transistor figures from the CI run of commit 44f451a, the energy from its supply current, and the resolution from its noise rows.
+
+| | cistemp, wide range (simulated) | First reference, BJT sensors (measured) | Second reference, BJT sensor (measured) |
+|---|---|---|---|
+| Range | -40 to 125 °C | -40 to 100 °C | -20 to 80 °C |
+| Accuracy | ±0.20 °C after a two-point trim, worst corner | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
+| Spread before trim, 3σ | ±0.18 °C, one rotation averaged (σ 0.061 °C of 30 mismatch samples); ±5.3 °C with the DEM stopped | ±0.7 °C in the spatial domain | — |
+| Noise | 0.29 °C rms a conversion, 0.10 °C rms a rotation, worst corner | ±1 °C (3σ) in the temporal domain | 0.04 °C resolution |
+| Energy | 4.0 nJ a conversion, 32 nJ a rotation (110.1 uA at 1.8 V, 20 us and 160 us), without the ADC | — | 8.3 uW for 400 ms, without the ADC |
+| Resolution figure of merit | 0.33 nJ K² (a rotation, 0.1018 °C) | — | 5.3 nJ K² |
+
+The references trim or fit with a second-order curve where cistemp uses a straight line through two points, and the second reference averages over a 400 ms conversion. The specification's spread is before trim, and the references' spatial spread is after their own calibration, so the rows compare only roughly.
