@@ -79,7 +79,7 @@ The figures below are from the sign-off run named in the table's first line. Eve
 <!-- spec begin -->
 Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 44f451a (.ci/run on a clean clone, 2026-12-21), with the DEM array's schematic column from `signoff sim signoff/cistemp.toml function wide zoom supply --schematic --corner tt,ss_cold,ff_hot` on commit 6a9adb9.
 
-| Row | Limit | Worst | DEM array from its schematic | Unit | Where | From | Status |
+| Row | Limit | Worst, sign-off run | DEM array from its schematic | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|---|
 | Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.648 | 1.617 | % | tt | transistors, DEM array extracted | met on the schematic |
 | Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1596 | 2.1225 | % | ff_hot | transistors, DEM array extracted | met on the schematic |
