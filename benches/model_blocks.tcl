@@ -129,7 +129,7 @@ proc extract_parameters {directory temperature} {
     global env hold_a phase_b hold_b reset_open
     set vdd $env(SIGNOFF_VDD)
     set common [list ".temp $temperature" ".param vdd=$vdd"]
-    set parameters [dict create temperature_c $temperature vref 0.35]
+    set parameters [dict create temperature_c $temperature]
 
     # unit currents into the site, in the analog core
     set names {current_all level_all}
@@ -224,7 +224,7 @@ proc extract_parameters {directory temperature} {
     return $parameters
 }
 
-set parameter_names {temperature_c vref pnp_is pnp_n pnp_re pnp_ikf
+set parameter_names {temperature_c pnp_is pnp_n pnp_re pnp_ikf
     unit_current_0 unit_current_1 unit_current_2 unit_current_3 unit_current_4 unit_current_5 unit_current_6 unit_current_7
     unit_level unit_slope c1 c2_fixed c2_switched c_offset c_vg ota_gain residue_wide residue_zoom
     injection_wide injection_zoom reset_wide reset_zoom offset_level leakage_a leakage_b noise_white noise_flicker}

@@ -20,7 +20,6 @@ module cistemp_model (
 
   // PARAMETERS FROM THE BLOCK BENCHES
   real temperature_c;
-  real vref;
   real pnp_is, pnp_n, pnp_re, pnp_ikf;        // saturation current, ideality, emitter resistance, knee
   real unit_current [8];                      // each unit alone, at the one-unit emitter level
   real unit_level;                            // emitter level of those currents
@@ -145,7 +144,6 @@ module cistemp_model (
     parameter_file = $fopen(path, "r");
     if (parameter_file == 0) $fatal(1, "cistemp_model: cannot open %s", path);
     take("temperature_c",   temperature_c);
-    take("vref",            vref);
     take("pnp_is",          pnp_is);
     take("pnp_n",           pnp_n);
     take("pnp_re",          pnp_re);

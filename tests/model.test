@@ -85,6 +85,7 @@ test noise-terms-grids {spectra on different frequencies fail} -body {
 
 # PARAMETER FILE
 # The model must refuse a file with a missing, renamed or extra parameter.
+file delete -force [file join $root build tests model]
 proc model_run {parameters} {
     set directory [file join $::root build tests model]
     file mkdir $directory
