@@ -153,12 +153,12 @@ The plots are made by `make plots` (tools/datasheet_plots.py) from the sign-off 
 
 ## Compared with the reference designs
 
-The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 °C, a 3σ Variation of ±0.7 °C in the Spatial Domain and a 3σ Variation of ±1 °C in the Temporal Domain" (A. Abarca and A. Theuwissen), section 5.1. The second is "A CMOS-Imager-Pixel-Based Temperature Sensor for Dark Current Compensation" (S. Xie, A. Abarca Prouza and A. Theuwissen), Table I, the title under which the first reference cites it; our copy carries no title line. Both are substrate-pnp sensors read through a PGA, with DEM and CDS in the first, built and measured in image-sensor processes. Their figures are measured on silicon, while every cistemp figure is simulated: transistor figures from the CI run of commit 44f451a, the energy from its supply current, and the resolution from its noise rows.
+The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 °C, a 3σ Variation of ±0.7 °C in the Spatial Domain and a 3σ Variation of ±1 °C in the Temporal Domain" (A. Abarca and A. Theuwissen), section 5.1. The second is "A CMOS-Imager-Pixel-Based Temperature Sensor for Dark Current Compensation" (S. Xie, A. Abarca Prouza and A. Theuwissen), Table I, cited by the title under which the first reference lists it, because the text that was read carries no title line. Both are substrate-pnp sensors read through a PGA, with DEM and CDS in the first, built and measured in image-sensor processes. Their figures are measured on silicon, while every cistemp figure is simulated: transistor figures from the CI run of commit 44f451a, the energy from its supply current, and the resolution from its noise rows.
 
 | | cistemp, wide range (simulated) | First reference, BJT sensors (measured) | Second reference, BJT sensor (measured) |
 |---|---|---|---|
 | Range | -40 to 125 °C | -40 to 100 °C | -20 to 80 °C |
-| Accuracy | ±0.20 °C after a two-point trim, worst corner | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
+| Accuracy | ±0.20 °C after a two-point trim, worst corner, at eight temperatures (±0.23 °C in the model's 5 °C steps, doc/records.md) | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
 | Spread before trim, 3σ | ±0.18 °C, one rotation averaged (σ 0.061 °C of 30 mismatch samples); ±5.3 °C with the DEM stopped | ±0.7 °C in the spatial domain | — |
 | Noise | 0.29 °C rms a conversion, 0.10 °C rms a rotation, worst corner | ±1 °C (3σ) in the temporal domain | 0.04 °C resolution |
 | Energy | 4.0 nJ a conversion, 32 nJ a rotation (110.1 uA at 1.8 V, 20 us and 160 us), without the ADC | — | 8.3 uW for 400 ms, without the ADC |
