@@ -107,7 +107,7 @@ The model, the sequencer's bench, reset test and flow, and all four planted faul
 | one whole-channel run (206 us, function deck at tt, `signoff sim` alone on a quiet machine, commit 89297d4) | 53.5 s of one core | 60 s |
 | the whole CI (.ci/run on a clean clone of commit 44f451a, 8 cores, while the model's records ran on 3 of them) | 18 min 33 s, 6711 s of CPU | 30 min |
 
-The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. It now also runs the model bench at three corners (about 1.5 min of one core each, most of it the whole-channel run), the sequencer's benches, the OpenROAD flow (about 1.5 min) and four planted faults (222 s). `make records` took 80 minutes of wall time on 3 cores (commit 64357f9).
+The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. It now also runs the model bench at three corners (about 1.5 min of one core each, most of it the whole-channel run), the sequencer's benches, the OpenROAD flow (about 1.5 min) and four planted faults (222 s). `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
 <!-- time end -->
 
 ## Layout of the repository
