@@ -49,7 +49,7 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Every channel figure below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met, and parts not built, are listed in signoff/pending.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner, the sequencer rows from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met are listed in signoff/pending.
 
 <!-- results begin -->
 Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 44f451a (.ci/run on a clean clone, 2026-12-21, SIGNOFF OPEN; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
@@ -105,9 +105,9 @@ The model, the sequencer's bench, reset test and flow, and all four planted faul
 | Run | Measured | Budget |
 |---|---|---|
 | one whole-channel run (206 us, function deck at tt, `signoff sim` alone on a quiet machine, commit 89297d4) | 53.5 s of one core | 60 s |
-| the whole CI (.ci/run on a clean clone of commit 44f451a, 8 cores, while the model's records ran on 3 of them) | 18 min 33 s, 6711 s of CPU | 30 min |
+| the whole CI (.ci/run on a clean clone of commit ea59804, 8 cores) | 19 min 36 s, 7087 s of CPU | 30 min |
 
-The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. It now also runs the model bench at three corners (about 1.5 min of one core each, most of it the whole-channel run), the sequencer's benches, the OpenROAD flow (about 1.5 min) and four planted faults (222 s). `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
+The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. It now also runs the model bench at three corners (about 1.5 min of one core each, most of it the whole-channel run), the sequencer's benches, the OpenROAD flow (about 1.5 min) and four planted faults (240 s in all). `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
 <!-- time end -->
 
 ## Layout of the repository
@@ -131,7 +131,7 @@ The CI run fits its 30 minutes because signoff runs each corner, point set and m
 
 ## Tools
 
-The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Verilator, Icarus Verilog (iverilog and vvp), OpenROAD, Yosys, KLayout, python3 with yaml, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. The sky130A kit is read from PDK_ROOT and OpenROAD-flow-scripts from FLOW_HOME. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync, time) and stops if a tool that no registry serves is missing.
+The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Verilator, Icarus Verilog (iverilog and vvp), OpenROAD, Yosys, KLayout, python3 with yaml, tclsh 8.6 with tcltest, make, and `signoff`, the sign-off command, which judges every row of signoff/cistemp.limits.toml. `make plots` also needs python3 with matplotlib, which CI does not use. The sky130A kit is read from PDK_ROOT and OpenROAD-flow-scripts from FLOW_HOME. .ci/run installs the Debian packages it needs (tcl, tcllib, make, g++, rsync, time) and stops if a tool that no registry serves is missing.
 
 ## Use
 
