@@ -114,6 +114,8 @@ Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 
 | Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | — |  | tt | RTL in ngspice through d_cosim, kit cells | met on the schematic |
 <!-- spec end -->
 
+The CI run of commit ea59804, on the same circuits, gave the same table.
+
 The DEM array's own row is the ratio of the eight units together to eight times one unit, with FORCE and DUMP loaded by pnp sites. signoff/cistemp_demarray.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen.
 
 | Row | Limit | Extracted (CI run of 44f451a) | Schematic (`signoff sim signoff/cistemp_demarray.toml demarray --schematic --corner tt,ss_cold,ff_hot`, commit 6a9adb9) | Where |
