@@ -122,7 +122,7 @@ Part of each run (about 0.9 s on a loaded machine) is spent loading the models. 
 
 It prints `failures = N`. `tb/cistemp_seq_reset_tb.sv` starts with every input and RST_N unknown, asserts RST_N between clock edges, and looks at every output bit 1 ns after every clock edge from then on, through a conversion of every site and mode, a second reset and every combination again. It prints `unknown_outputs = N`. `benches/sequencer.tcl` compiles and runs both (the signoff bench `sequencer`).
 
-Copies of the RTL with a slip were caught by the bench: the pointer of the next site and mode moved on (the planted fault `seq_pointer_next_combination`), the reset opened one cycle late, OFF rose one cycle early, and HOLD ignored. A copy whose reset left pointer 7 unset was caught by the reset test (648 unknown output samples).
+One-off runs of iverilog and vvp on copies of the RTL of commit 22c3662 with a slip, edited with sed and not kept, were caught by the bench: the pointer of the next site and mode moved on (the planted fault `seq_pointer_next_combination`), the reset opened one cycle late, OFF rose one cycle early, and HOLD ignored. A copy whose reset left pointer 7 unset was caught by the reset test (648 unknown output samples).
 
 ## Physical implementation
 
