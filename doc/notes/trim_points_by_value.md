@@ -1,6 +1,6 @@
 # Trim points found as strings
 
-The first `make records` run (commit 22c3662's benches, started before 19bfd10) stopped at the trim of every
+The first `make records` run (on the tree of commit 19bfd10) stopped at the trim of every
 corner with "trim point 0 C is not in the record exactly once". The model's record writer prints temperatures
 with six decimals (0.000000), and `cistemp::post::trim_error` looked the trim points up with `lsearch -real`,
 which without `-exact` matches in glob style and so compared "0" with "0.000000" as strings. The channel's
