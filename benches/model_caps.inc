@@ -1,8 +1,9 @@
 * PGA capacitor array alone, each side of the virtual ground held by a source, for the model's ratios.
 * The current into the held virtual ground at 100 kHz, with one other node driven, gives that node's
-* coupling capacitance. Driving the virtual ground itself gives its whole capacitance.
+* coupling capacitance. Driving the virtual ground itself gives its whole capacitance. The VG and OUT
+* loads' bottom plates are held at VSS, as the gain switch holds them at gain 12.
 
-xcap sense vg out g12 offd 0 cistemp_pgacap
+xcap sense vg out g12 offd 0 0 cistemp_pgacap
 vvg vg 0 dc 0.35 ac 0
 vsense sense 0 dc 0.7 ac 0
 vout out 0 dc 0.9 ac 0

@@ -29,8 +29,7 @@ M15, M17 match their boosted twins
 M16 weak inversion, saturated in 0.14 V at OUT = VREF
 M18 long for gain and to keep BP below VDD at ff and 125 C
 M19, M20 mirror, weak inversion in 0.16 V
-C3 1 pF keeps the crossing with the ADC gate open below
-the mirror and cascode poles} 1380 -890 0 0 0.2 0.2 {}
+OUT's 1 pF gain-12 load is in the PGA's array} 1380 -890 0 0 0.2 0.2 {}
 T {nfet cascode booster} 2180 -940 0 0 0.4 0.4 {}
 T {M30 4 uA tail for booster speed
 M31, M32 small gate on the fold node, high
@@ -131,8 +130,6 @@ N 1780 -350 1780 -250 {lab=OUT}
 N 1780 -250 1780 -130 {lab=OUT}
 N 1780 -250 1940 -250 {lab=OUT}
 N 1940 -250 2040 -250 {lab=OUT}
-N 1940 -250 1940 -130 {lab=OUT}
-N 1940 -70 1940 400 {lab=VSS}
 N 1480 -70 1480 0 {lab=FL}
 N 1480 0 1480 70 {lab=FL}
 N 1420 0 1480 0 {lab=FL}
@@ -677,12 +674,6 @@ spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 -470 2 0 {name=C2
 W=17.3
 L=17.3
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -100 0 0 {name=C3
-W=22.4
-L=22.4
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}

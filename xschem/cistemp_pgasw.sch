@@ -25,6 +25,12 @@ the Sparse solver lost the PGA loop's AC response
 MOL returns COFF to VSS while the reset is closed
 (under 0.1 us with RL), regular Vt and long for
 little leakage in phase B} 900 120 0 0 0.2 0.2 {}
+T {gain-12 loads} 1240 -440 0 0 0.4 0.4 {}
+T {MLV, MLO tie the bottom plates of the array's
+VG load and OUT load to VSS at gain 12
+At gain 48 both plates float, so that loop
+loses 2 pF on VG and 1 pF on OUT and settles
+faster, with margin to spare without them} 1560 -320 0 0 0.2 0.2 {}
 T {supplies of the gates and the MGP well} 40 -800 0 0 0.2 0.2 {}
 N 0 -540 60 -540 {lab=RST}
 N 140 -540 180 -540 {lab=rst_on}
@@ -77,6 +83,16 @@ N 700 160 700 190 {lab=OFFD}
 N 700 250 700 290 {lab=offl}
 N 700 350 700 400 {lab=VSS}
 N 620 400 700 400 {lab=VSS}
+N 1240 -200 1280 -200 {lab=gain12_on}
+N 1260 -200 1260 -320 {lab=gain12_on}
+N 1260 -320 1460 -320 {lab=gain12_on}
+N 1460 -320 1460 -200 {lab=gain12_on}
+N 1460 -200 1480 -200 {lab=gain12_on}
+N 1320 -280 1320 -230 {lab=VGL}
+N 1520 -280 1520 -230 {lab=OUTL}
+N 1320 -170 1320 -120 {lab=VSS}
+N 1520 -170 1520 -120 {lab=VSS}
+N 1320 -120 1520 -120 {lab=VSS}
 C {iopin.sym} 0 -800 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 620 400 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 360 160 0 0 {name=p3 lab=VREF}
@@ -222,3 +238,37 @@ C {lab_pin.sym} 680 220 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 700 280 0 0 {name=l10 sig_type=std_logic lab=offl}
 C {lab_wire.sym} 400 80 0 0 {name=l11 sig_type=std_logic lab=off_on}
 C {lab_wire.sym} 400 320 0 0 {name=l12 sig_type=std_logic lab=off_b}
+C {sky130_fd_pr/nfet3_01v8.sym} 1300 -200 0 0 {name=MLV
+W=1
+L=0.15
+body=VSS
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 -200 0 0 {name=MLO
+W=1
+L=0.15
+body=VSS
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {iopin.sym} 1320 -280 3 0 {name=p11 lab=VGL}
+C {iopin.sym} 1520 -280 3 0 {name=p12 lab=OUTL}
+C {lab_pin.sym} 1240 -200 0 0 {name=l13 sig_type=std_logic lab=gain12_on}
+C {lab_pin.sym} 1420 -120 3 0 {name=l14 sig_type=std_logic lab=VSS}
