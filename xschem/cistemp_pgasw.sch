@@ -18,8 +18,9 @@ MGR parks the 3 Cu on VREF for gain 48} 900 -240 0 0 0.2 0.2 {}
 T {offset drive} 0 20 0 0 0.4 0.4 {}
 T {XBO offset drive gates, XIO complement
 MOH joins COFF to RO in phase B
-RO 143 kOhm, with COFF 0.5 us, balances the gain-48
-hold error at 25 and 45 C behind the doubled-gm OTA
+RO 135 kOhm, with COFF 0.47 us, balances the gain-48
+hold error at 25 and 45 C between ss with res and
+cap high and ff at 1.6 V with res and cap high
 RL 10 kOhm, because with a bare switch on OFFD
 the Sparse solver lost the PGA loop's AC response
 MOL returns COFF to VSS while the reset is closed
@@ -222,7 +223,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 440 160 3 0 {name=RO
 W=0.35
-L=157
+L=148
 model=res_high_po
 spiceprefix=X
 mult=1}
