@@ -169,7 +169,7 @@ proc extract_parameters {directory temperature} {
 
     # capacitor array
     set caps [block_run [file join $directory caps] "cistemp PGA capacitances" $common \
-        {benches/model_caps.inc} {c1 c2_fixed c2_switched c_offset c_vg}]
+        {benches/model_caps.inc} {c1 c2_fixed c2_switched c_offset c_vg c_vg_zoom}]
     set parameters [dict merge $parameters $caps]
 
     # PGA in one conversion, each mode at two phase-B currents. Zoomed, they give 57 and 62 mV steps,
@@ -201,11 +201,11 @@ proc extract_parameters {directory temperature} {
     dict set parameters leakage_b [expr {1e-12 * [dict get $noise_b leakage_pa]}]
 
     # PGA terms: the static gain with the OTA's finite gain, then what the transient adds
-    set c_vg [dict get $parameters c_vg]
     set gain [dict get $parameters ota_gain]
     dict set parameters offset_level [dict get $pga(1,0) offset_b]
     foreach mode {0 1} name {wide zoom} {
         set feedback [expr {[dict get $parameters c2_fixed] + ($mode ? 0.0 : [dict get $parameters c2_switched])}]
+        set c_vg [dict get $parameters [expr {$mode ? "c_vg_zoom" : "c_vg"}]]
         set loop [expr {1.0 / (1.0 + $c_vg / ($gain * $feedback))}]
         set static [expr {[dict get $parameters c1] / $feedback * $loop}]
         set offset [expr {$mode * [dict get $parameters c_offset] / $feedback * $loop * [dict get $parameters offset_level]}]
@@ -226,7 +226,7 @@ proc extract_parameters {directory temperature} {
 
 set parameter_names {temperature_c pnp_is pnp_n pnp_re pnp_ikf
     unit_current_0 unit_current_1 unit_current_2 unit_current_3 unit_current_4 unit_current_5 unit_current_6 unit_current_7
-    unit_level unit_slope c1 c2_fixed c2_switched c_offset c_vg ota_gain residue_wide residue_zoom
+    unit_level unit_slope c1 c2_fixed c2_switched c_offset c_vg c_vg_zoom ota_gain residue_wide residue_zoom
     injection_wide injection_zoom reset_wide reset_zoom offset_level leakage_a leakage_b noise_white noise_flicker}
 
 proc write_parameters {path parameters} {

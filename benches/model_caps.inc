@@ -1,9 +1,11 @@
 * PGA capacitor array alone, each side of the virtual ground held by a source, for the model's ratios.
 * The current into the held virtual ground at 100 kHz, with one other node driven, gives that node's
-* coupling capacitance. Driving the virtual ground itself gives its whole capacitance. The VG and OUT
-* loads' bottom plates are held at VSS, as the gain switch holds them at gain 12.
+* coupling capacitance. Driving the virtual ground itself gives its whole capacitance, first with the VG
+* load's bottom plate on VSS as at gain 12, then with it left floating as at gain 48. A bench resistor
+* stands for the gain switch, 1 Ohm closed and 1 TOhm open.
 
-xcap sense vg out g12 offd 0 0 cistemp_pgacap
+xcap sense vg out g12 offd vgl 0 cistemp_pgacap
+rvgl vgl 0 1
 vvg vg 0 dc 0.35 ac 0
 vsense sense 0 dc 0.7 ac 0
 vout out 0 dc 0.9 ac 0
@@ -35,4 +37,8 @@ alter vvg ac = 1
 ac lin 1 1e5 1e5
 let c_vg = abs(imag(i(vvg))) / (2 * pi * 1e5)
 print c_vg
+alter rvgl 1e12
+ac lin 1 1e5 1e5
+let c_vg_zoom = abs(imag(i(vvg))) / (2 * pi * 1e5)
+print c_vg_zoom
 .endc

@@ -135,7 +135,7 @@ The landed first cut (commit e2cf2ce) was read by a reviewer who had no part in 
    * - R14
      - Gain-48 settling came from a stand-in step through 20 kOhm, to which COFF's drive was tuned, while r_e is 26 to 27 kOhm in use.
      - zoomed accuracy over process and supply
-     - Gain 48 is settled from the real pnp at 25 and 45 C at every corner, and RO was swept against it. Because r_e follows temperature and RO does not, 0.0535 C is left at ss_cold, just above the 0.05 C row, which stays pending (doc/notes/pga_gain48_settling.md).
+     - Gain 48 is settled from the real pnp at 25 and 45 C at every corner, and RO was swept against it. That left 0.0535 C at ss_cold, just above the 0.05 C row. The cause given then (r_e follows temperature and RO does not) was wrong, and R16 below restates it and closes the row.
      - Rows settling and settling_corners.
    * - R15
      - The charge frozen on the virtual ground when the reset opened (49 uV) was the largest noise term and was never cancelled, because phase A was sampled with the reset closed.
@@ -147,3 +147,29 @@ The landed first cut (commit e2cf2ce) was read by a reviewer who had no part in 
      - readability, not a row
      - Every leaf is drawn in xschem as its own source, with wires inside each group, labels between groups, bus instances for repeated units and the reason for each size beside its device. The generator is gone.
      - Netlists compared device by device before and after; LVS of the drawn DEM array still matches (signoff/cistemp_demarray.toml).
+
+Review of the whole specification built
+----------------------------------------
+
+The landing of commit f3176e1 was read by a reviewer who had no part in it, with the specification, the plan and this table. It reran the settle bench at ss_cold, solved a small pole model of the phase-B network, and reran the channel's figures with ``signoff run`` on a clean clone and with ``signoff sim`` at corners that the locked table does not visit. R19 and R20 concern the model's agreement row and its planted fault, and are not taken up here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The cause given for the settling miss (COFF's drive cannot follow r_e from 25 to 45 C) was not the cause. At ss and 1.6 V the gain-48 spread between 25 and 45 C was 0.003 C with res and cap low and 0.105 C with them high, with the same RO. The error is the slow phase-B mode, about (r_e + C_out C_tot / (C2 G_m)) C1 with the gain-48 loop, read at a fixed 9.5 us, and it scales with R·C.
+     - settling missed (0.0535 C at ss_cold), 0.114 C at ff, 1.6 V, 125 C with res and cap high
+     - The VG load (2 pF) and the OUT load (1 pF, moved from the OTA into the capacitor array) float at gain 48 and stay on at gain 12. RO was shortened to 135 kOhm for the faster loop. Gain 48 now reads 0.027 C at ss_cold and 0.031 C at that crossing. Cause and runs in doc/notes/pga_gain48_settling.md. Gain 12 at the same crossing stays at -0.39 C, which the emitter's pole and the gain-12 loop set (doc/notes/pga_settling_hot_lowv.md), and stays pending.
+     - Rows settling and settling_corners; the settle bench at every crossing in doc/crossings.md; the loops bench's gain-48 and zoomed reset copies.
+   * - R17
+     - The OTA gain row fed each OTA copy from an ideal 2 uA, while on the chip the bias follows VREF/R.
+     - ota_gain judged away from its real bias
+     - benches/fc_gain.sp feeds each copy from its own cistemp_bias, loaded as in the channel. At ff_hot that bias is 2.11 uA (5.6 % above 2 uA, not the 16 % feared), and the worst gain rose from 96.23 to 96.47 dB at 1.6 V with OUT at the top of its span.
+     - Row ota_gain at both supplies and every corner.
+

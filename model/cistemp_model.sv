@@ -24,7 +24,7 @@ module cistemp_model (
   real unit_current [8];                      // each unit alone, at the one-unit emitter level
   real unit_level;                            // emitter level of those currents
   real unit_slope;                            // relative current change per volt on the force line
-  real c1, c2_fixed, c2_switched, c_offset, c_vg;
+  real c1, c2_fixed, c2_switched, c_offset, c_vg, c_vg_zoom;
   real ota_gain;
   real residue [2];                           // relative settling and sampling residue at the hold, per mode
   real injection [2];                         // charge injection between the holds, as output volts, per mode
@@ -78,13 +78,14 @@ module cistemp_model (
   endfunction
 
   // PGA
-  // Closed-loop gain C1 / C2 with the OTA's finite gain across the whole virtual-ground capacitance.
+  // Closed-loop gain C1 / C2 with the OTA's finite gain across the whole virtual-ground capacitance,
+  // which loses the floating VG load at gain 48.
   function automatic real feedback(input logic zoomed);
     return zoomed ? c2_fixed : c2_fixed + c2_switched;
   endfunction
 
   function automatic real loop_factor(input logic zoomed);
-    return 1.0 / (1.0 + c_vg / (ota_gain * feedback(zoomed)));
+    return 1.0 / (1.0 + (zoomed ? c_vg_zoom : c_vg) / (ota_gain * feedback(zoomed)));
   endfunction
 
   function automatic real output_level();
@@ -163,6 +164,7 @@ module cistemp_model (
     take("c2_switched",     c2_switched);
     take("c_offset",        c_offset);
     take("c_vg",            c_vg);
+    take("c_vg_zoom",       c_vg_zoom);
     take("ota_gain",        ota_gain);
     take("residue_wide",    residue[0]);
     take("residue_zoom",    residue[1]);

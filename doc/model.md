@@ -20,7 +20,7 @@ The reset fixes the charge on the virtual ground at the sense level V_S0. With t
 
 OUT = V_R + (C_1 / C_2) · L · (1 + ε) · (V_S0 − V_S) − OFF · (C_OFF / C_2) · L · V_OFF + Q_inj + ∫ I_leak dt / C_2
 
-with C_2 the fixed unit alone in the zoomed range and all four units in the wide range, and L = 1 / (1 + C_VG / (A_0 C_2)) the loss to the OTA's finite gain across the whole virtual-ground capacitance C_VG. ε is the settling and sampling residue at the hold, as a fraction of the step. Q_inj is the charge injected between the holds (OUT volts), V_OFF is COFF's drive at the phase-B hold (VREF through RO), and I_leak is the virtual ground's leakage in each phase. The ADC holds OUT when SAMPLE falls.
+with C_2 the fixed unit alone in the zoomed range and all four units in the wide range, and L = 1 / (1 + C_VG / (A_0 C_2)) the loss to the OTA's finite gain across the whole virtual-ground capacitance C_VG. C_VG is smaller in the zoomed range, because the VG load's bottom plate floats at gain 48. ε is the settling and sampling residue at the hold, as a fraction of the step. Q_inj is the charge injected between the holds (OUT volts), V_OFF is COFF's drive at the phase-B hold (VREF through RO), and I_leak is the virtual ground's leakage in each phase. The ADC holds OUT when SAMPLE falls.
 
 Each ADC sample gets white noise of rms σ_w and flicker noise from 19 first-order sources two a decade from 0.01 Hz to 10 MHz, each of variance K ln √10, whose sum has the spectrum K/f. Both are seeded.
 
@@ -30,7 +30,7 @@ Each ADC sample gets white noise of rms σ_w and flicker noise from 19 first-ord
 |---|---|---|
 | I_S, n, r_E, I_KF | pnp site alone (written by `model_blocks.tcl`) | Least-squares fit of V_BE at 0.8 to 1.25 times each phase's current, for each I_KF on a grid |
 | I_k, V_1, s | `model_units.inc` | Analog core with static controls, site 0 through a meter, every unit alone and all on |
-| C_1, C_2, C_OFF, C_VG | `model_caps.inc` | Capacitor array at 100 kHz, each node driven against the held virtual ground |
+| C_1, C_2, C_OFF, C_VG in each range | `model_caps.inc` | Capacitor array at 100 kHz, each node driven against the held virtual ground, the VG load's plate on VSS and then floating |
 | A_0 | `model_ota.inc` | OTA open loop at 0.1 Hz with OUT at the phase-B level of the wide range |
 | ε, Q_inj, V_R, V_OFF | `model_pga.inc` | Bias, mux, PGA and site in one conversion with the sequencer's timing, at two phase-B currents a range |
 | I_leak, σ_w, K | `noise.inc`, `noise.ctl` | The noise bench's own decks at the corner's temperature |

@@ -49,3 +49,7 @@ The worst A0 over all 18 runs is 96.23 dB, at the top of the span at ff_hot and 
 | gain-12 error_wide_c | `signoff sim signoff/cistemp.toml settle --corner ss_cold` | -0.0016 C | -0.0014 C |
 
 The gain-48 settling residue at ss_cold reads 0.0535 C, against 0.0534 C in signoff/pending. GBW at tt rose from 14.1 to 18.8 MHz, and the gain-12 loop with the ADC gate open kept 100 degrees or more at all three corners.
+
+## Later
+
+From commit 83fe385 on, benches/fc_gain.sp feeds each copy from its own cistemp_bias, so the bias follows VREF/R there as on the chip. At ff_hot that bias is 2.11 uA, and the worst gain is 96.47 dB (1.6 V, OUT at the top of the span) against 96.23 dB with the fixed 2 uA. In the same .op, M30 (the nfet booster's tail) sits 7 mV out of saturation at ss_cold and 1.6 V (Vds 0.178 V against 0.185 V), and the row still reads 99.1 dB there. Runs: `signoff sim signoff/cistemp.toml fc_gain --corner tt,ss_cold,ff_hot -j 2` on commits f3176e1 and 83fe385.

@@ -30,7 +30,7 @@ The sink degeneration is what keeps the noise down. The kit's nfet models give a
 
 The sinks, M4 and R1 were later changed for A0 at res high and 125 C (see fc_fold_level_res_corner.md). The tables below are for the commit 8490a48 circuit (later commits change only comments and notes). The commands were run from the worktree after `make build`.
 
-`signoff sim signoff/cistemp.toml fc_gain --corner tt,ss_cold,ff_hot` (one copy, idd includes its own 2 uA bias source):
+`signoff sim signoff/cistemp.toml fc_gain --corner tt,ss_cold,ff_hot` (one copy, idd includes its own 2 uA bias source; from commit 83fe385 on the bench feeds each copy from a cistemp_bias, and idd includes that block):
 
 | Corner, VDD | A0, worst over the span | GBW into 2.5 pF | White noise at 100 kHz | Supply current |
 |---|---|---|---|---|

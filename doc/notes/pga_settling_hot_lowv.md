@@ -35,3 +35,20 @@ The error above the floor falls steeply with G_m, because the virtual-ground res
 ## Later findings
 
 Part of the -0.27 C floor of the near-ideal amplifier above was the bench's own 40 us reference, which carried the virtual ground's leakage ramp (doc/notes/settle_reference_leakage.md). The settle bench now takes that ramp out. With the OTA's transconductance doubled (doc/notes/fc_gm_doubled.md), make crossings at commit 29ef704 reads -0.39 C at ff and -0.27 C at ss, both at 1.6 V and 125 C with res and cap high, and -0.004 C with res and cap low (doc/crossings.md). One-off runs with C1 halved remove the rest (settle_reference_leakage.md), but that is an architecture change and has not been reviewed. The case stands in signoff/pending as crossing_settling_passives_high.
+
+## With the gain-48 loads switched
+
+The gain-48 fix of commit fe4c0a1 (pga_gain48_settling.md) leaves gain 12 as it was. At 1.6 V and 125 C with res and cap high the settle bench still reads -0.27 C (ss) and -0.39 C (ff), in the runs named in that note. With res and cap low the same corners read -0.003 and -0.004 C.
+
+The floor is the emitter's own pole. An AC run of the emitter node at ff, 1.6 V, 125 C with res and cap high, with the reset closed so that the OTA holds VG in unity feedback, gives 37.7 kOhm at low frequency (r_e at the unit current, which res high lowers) and a pole at 134 kHz, so 1.19 us with 31.6 pF on the emitter (C1 at cap high, the site, the mux and the sense line). A pnp that discharges its node leaves the emitter about n V_T (7/8) exp(-t/τ) short, 10 uV at 9.5 us, which is 0.12 mV at OUT or 0.06 C. The near-ideal amplifier in the table above read -0.27 C with the old bench reference, of which -0.35 mV (-0.16 C) was the reference's leakage artifact, so about -0.11 C. The input network alone therefore leaves 0.06 to 0.11 C at this crossing, at the 0.1 C aim.
+
+The gain-12 loop adds the rest. One-off runs of the settle bench's gain-12 deck at both crossings, on copies of the netlists of commit 6f49587 with the change below edited in (not kept):
+
+| Change | ff, 1.6 V, 125 C, res and cap high | ss, the same |
+|---|---|---|
+| none | -0.385 C (-0.83 mV) | -0.269 C (-0.58 mV) |
+| VG and OUT loads off at gain 12 as well | -0.250 C | -0.174 C |
+| every OTA current doubled (M0 at half width) | -0.217 C | -0.154 C |
+| both | -0.173 C | -0.124 C |
+
+The doubled OTA is a bound only. It draws about 85 uA more, beyond the 120 uA row, and its gain and headroom were not checked. Without the loads the gain-12 loop with the ADC gate open loses the margin that they were added for (fc_light_load_margin.md). Even both together stay above 0.1 C, so the OTA cannot reach the aim within the supply. A shorter input time constant (less C1, or more unit current in phase B) would, and both change the architecture, since C1 sets the kT/C noise and the unit currents are the specification's. The case stays in signoff/pending as crossing_settling_passives_high.
