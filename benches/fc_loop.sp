@@ -8,9 +8,10 @@ xrref ref_source inp 0 sky130_fd_pr__res_high_po W=0.69 L=2.2 mult=1
 vemitter emitter_source 0 0.65
 vstim stim 0 0 ac 1
 
-* The PGA capacitors are 500 fF units (C1 48, C2 4 or 1, COFF 7, ADC 4). The sense path is
-* 33 kOhm (switch and r_e), the COFF drive 190 kOhm, the reset switch 40 kOhm, the ADC gate a
-* kit transmission gate that is on in the _adc copies and off in the _open copies.
+* The PGA capacitors are 500 fF units (C1 48, C2 4 or 1, COFF 7, ADC 4, and the OUT load 2
+* in reset and at gain 12, none at gain 48). The sense path is 33 kOhm (switch and r_e), the
+* COFF drive 190 kOhm, the reset switch 40 kOhm, the ADC gate a kit transmission gate that is
+* on in the _adc copies and off in the _open copies.
 *
 * Bench-only loop break: 1 GH from the virtual ground VG to INN and 1 F from the stimulus
 * to INN, so the loop gain is -v(vg)/v(inn). With no DC path through the capacitors, a unity
@@ -29,6 +30,7 @@ xmadcn_reset_adc out_reset_adc vdd adc_reset_adc 0 sky130_fd_pr__nfet_01v8_lvt W
 xmadcp_reset_adc out_reset_adc 0 adc_reset_adc vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcadc_reset_adc adc_reset_adc 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcwire_reset_adc out_reset_adc 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+xcout_reset_adc out_reset_adc 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=2
 lbreak_reset_adc vg_reset_adc inn_reset_adc 1e9
 cbreak_reset_adc inn_reset_adc stim 1
 
@@ -45,6 +47,7 @@ xmadcn_reset_open out_reset_open 0 adc_reset_open 0 sky130_fd_pr__nfet_01v8_lvt 
 xmadcp_reset_open out_reset_open vdd adc_reset_open vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcadc_reset_open adc_reset_open 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcwire_reset_open out_reset_open 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+xcout_reset_open out_reset_open 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=2
 lbreak_reset_open vg_reset_open inn_reset_open 1e9
 cbreak_reset_open inn_reset_open stim 1
 
@@ -63,6 +66,7 @@ xmadcn_g12_adc out_g12_adc vdd adc_g12_adc 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0
 xmadcp_g12_adc out_g12_adc 0 adc_g12_adc vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcadc_g12_adc adc_g12_adc 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcwire_g12_adc out_g12_adc 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+xcout_g12_adc out_g12_adc 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=2
 lbreak_g12_adc vg_g12_adc inn_g12_adc 1e9
 cbreak_g12_adc inn_g12_adc stim 1
 
@@ -81,6 +85,7 @@ xmadcn_g12_open out_g12_open 0 adc_g12_open 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=
 xmadcp_g12_open out_g12_open vdd adc_g12_open vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcadc_g12_open adc_g12_open 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcwire_g12_open out_g12_open 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+xcout_g12_open out_g12_open 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=2
 lbreak_g12_open vg_g12_open inn_g12_open 1e9
 cbreak_g12_open inn_g12_open stim 1
 
@@ -140,6 +145,7 @@ xmadcn_boost_n out_boost_n 0 adc_boost_n 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.1
 xmadcp_boost_n out_boost_n vdd adc_boost_n vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcadc_boost_n adc_boost_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcwire_boost_n out_boost_n 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+xcout_boost_n out_boost_n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=2
 lbreak_boost_n fr_boost_n frg_boost_n 1e9
 cbreak_boost_n frg_boost_n stim 1
 ibias_boost_p vdd ib_boost_p 2u
@@ -156,6 +162,7 @@ xmadcn_boost_p out_boost_p 0 adc_boost_p 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.1
 xmadcp_boost_p out_boost_p vdd adc_boost_p vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcadc_boost_p adc_boost_p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
 xcwire_boost_p out_boost_p 0 sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2 m=1
+xcout_boost_p out_boost_p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=2
 lbreak_boost_p pr_boost_p prg_boost_p 1e9
 cbreak_boost_p prg_boost_p stim 1
 
