@@ -122,7 +122,7 @@ The CI run fits its 30 minutes because signoff runs each corner, point set and m
 | tb/ | SystemVerilog benches: the sequencer's self-checking bench and reset test, and the model's record writer |
 | records/ | configuration of the model's long records, which `make records` runs outside CI |
 | flow/ | the sequencer's OpenROAD-flow-scripts design folder (config.mk, constraint.sdc, post-CTS hook) |
-| benches/ | ngspice decks and the Tcl drivers of the command benches; fc_loop.sp and bias_loop.sp are block-level loop benches used while designing, which loops.sp replaces in sign-off |
+| benches/ | ngspice decks and the Tcl drivers of the command benches; bias_loop.sp is a block-level loop bench used while designing, which loops.sp replaces in sign-off |
 | tcl/ | record reading, rotation average and two-point trim (package cistemp::post) |
 | tests/ | Tcl tests, with their records in tests/cases, and the planted faults in tests/faults |
 | tools/ | README results copy, datasheet table and plots, records table, the layout picture and the crossings run |
