@@ -173,3 +173,8 @@ The landing of commit f3176e1 was read by a reviewer who had no part in it, with
      - benches/fc_gain.sp feeds each copy from its own cistemp_bias, loaded as in the channel. At ff_hot that bias is 2.11 uA (5.6 % above 2 uA, not the 16 % feared), and the worst gain rose from 96.23 to 96.47 dB at 1.6 V with OUT at the top of its span.
      - Row ota_gain at both supplies and every corner.
 
+   * - R18
+     - The loop bench's reset-open margin moved from 122.7 to 98.6 deg with the same devices and nets, and could not be repeated.
+     - an unexplained margin is no margin
+     - The bench's PGA copies shared one VREF source through 1 kOhm, which carried 2.9 % of the stimulus at 1 MHz, so each figure held the other copies' response. Each copy now has its own reference, and the figures hold to 8 digits through shuffled device orders. No second operating point was found. The recorded move is larger than the coupling explains, so its cause is still unknown and the item stays pending (doc/notes/loops_reset_open_order.md). The bench now also judges the reset loop and both boosters at gain 48, with the loads off.
+     - Row pga_loop_margin, worst 68.9 deg (pfet booster at ff_hot).
