@@ -11,7 +11,8 @@ scale from 1 uA} 0 -510 0 0 0.2 0.2 {}
 T {input pair} 300 -560 0 0 0.4 0.4 {}
 T {MT1, MT2 half a unit, 0.5 uA each
 M1, M2 lvt for the 0.35 V input, well at VDD for drain headroom at ff
-RD degeneration lowers gm so that CC stays small
+RD degeneration lowers gm so that CC stays small, and is 200 squares,
+not more, to keep the amplifier's noise out of the unit current
 M3, M4 lvt mirror load, low gate voltage} 300 -510 0 0 0.2 0.2 {}
 T {output stage} 840 -560 0 0 0.4 0.4 {}
 T {M5 ten mirror loads wide at 5 uA, no systematic offset
@@ -166,7 +167,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 500 -250 3 0 {name=RD
 W=0.35
-L=400
+L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
