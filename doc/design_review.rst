@@ -165,7 +165,7 @@ The landing of commit f3176e1 was read by a reviewer who had no part in it, with
    * - R16
      - The cause given for the settling miss (COFF's drive cannot follow r_e from 25 to 45 C) was not the cause. At ss and 1.6 V the gain-48 spread between 25 and 45 C was 0.003 C with res and cap low and 0.105 C with them high, with the same RO. The error is the slow phase-B mode, about (r_e + C_out C_tot / (C2 G_m)) C1 with the gain-48 loop, read at a fixed 9.5 us, and it scales with R·C.
      - settling missed (0.0535 C at ss_cold), 0.114 C at ff, 1.6 V, 125 C with res and cap high
-     - The VG load (2 pF) and the OUT load (1 pF, moved from the OTA into the capacitor array) float at gain 48 and stay on at gain 12. RO was shortened to 135 kOhm for the faster loop. Gain 48 now reads 0.027 C at ss_cold and 0.031 C at that crossing. Cause and runs in doc/notes/pga_gain48_settling.md. Gain 12 at the same crossing stays at -0.39 C, which the emitter's pole and the gain-12 loop set (doc/notes/pga_settling_hot_lowv.md), and stays pending.
+     - The VG load (2 pF) and the OUT load (1 pF, moved from the OTA into the capacitor array) stay on at gain 12 and in the reset, and float at gain 48 once the reset opens. RO was shortened to 135 kOhm for the faster loop. Gain 48 now reads 0.027 C at ss_cold and 0.031 C at that crossing. Cause and runs in doc/notes/pga_gain48_settling.md. Gain 12 at the same crossing stays at -0.39 C, which the emitter's pole and the gain-12 loop set (doc/notes/pga_settling_hot_lowv.md), and stays pending.
      - Rows settling and settling_corners; the settle bench at every crossing in doc/crossings.md; the loops bench's gain-48 and zoomed reset copies.
    * - R17
      - The OTA gain row fed each OTA copy from an ideal 2 uA, while on the chip the bias follows VREF/R.

@@ -28,10 +28,13 @@ MOL returns COFF to VSS while the reset is closed
 little leakage in phase B} 900 120 0 0 0.2 0.2 {}
 T {gain-12 loads} 1240 -440 0 0 0.4 0.4 {}
 T {MLV, MLO tie the bottom plates of the array's
-VG load and OUT load to VSS at gain 12
-At gain 48 both plates float, so that loop
-loses 2 pF on VG and 1 pF on OUT and settles
-faster, with margin to spare without them} 1560 -320 0 0 0.2 0.2 {}
+VG load and OUT load to VSS at gain 12 and while
+the reset is closed, which XOL decodes
+At gain 48 both plates float once the reset
+opens, so that loop loses 2 pF on VG and 1 pF
+on OUT and settles faster, with margin to spare
+The plates float with OUT near VREF, so OUTL
+stays above VSS for the rest of the conversion} 1560 -320 0 0 0.2 0.2 {}
 T {supplies of the gates and the MGP well} 40 -800 0 0 0.2 0.2 {}
 N 0 -540 60 -540 {lab=RST}
 N 140 -540 180 -540 {lab=rst_on}
@@ -84,16 +87,18 @@ N 700 160 700 190 {lab=OFFD}
 N 700 250 700 290 {lab=offl}
 N 700 350 700 400 {lab=VSS}
 N 620 400 700 400 {lab=VSS}
-N 1240 -200 1280 -200 {lab=gain12_on}
-N 1260 -200 1260 -320 {lab=gain12_on}
-N 1260 -320 1460 -320 {lab=gain12_on}
-N 1460 -320 1460 -200 {lab=gain12_on}
-N 1460 -200 1480 -200 {lab=gain12_on}
+N 1240 -200 1280 -200 {lab=loads_on}
+N 1260 -200 1260 -320 {lab=loads_on}
+N 1260 -320 1460 -320 {lab=loads_on}
+N 1460 -320 1460 -200 {lab=loads_on}
+N 1460 -200 1480 -200 {lab=loads_on}
 N 1320 -280 1320 -230 {lab=VGL}
 N 1520 -280 1520 -230 {lab=OUTL}
 N 1320 -170 1320 -120 {lab=VSS}
 N 1520 -170 1520 -120 {lab=VSS}
 N 1320 -120 1520 -120 {lab=VSS}
+N 1090 -220 1120 -220 {lab=gain12_on}
+N 1090 -180 1120 -180 {lab=rst_on}
 C {iopin.sym} 0 -800 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 620 400 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 360 160 0 0 {name=p3 lab=VREF}
@@ -271,5 +276,8 @@ spiceprefix=X
 }
 C {iopin.sym} 1320 -280 3 0 {name=p11 lab=VGL}
 C {iopin.sym} 1520 -280 3 0 {name=p12 lab=OUTL}
-C {lab_pin.sym} 1240 -200 0 0 {name=l13 sig_type=std_logic lab=gain12_on}
+C {lab_wire.sym} 1360 -320 0 0 {name=l13 sig_type=std_logic lab=loads_on}
+C {sky130_stdcells/or2_2.sym} 1180 -200 0 0 {name=XOL VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1090 -220 0 0 {name=l15 sig_type=std_logic lab=gain12_on}
+C {lab_pin.sym} 1090 -180 0 0 {name=l16 sig_type=std_logic lab=rst_on}
 C {lab_pin.sym} 1420 -120 3 0 {name=l14 sig_type=std_logic lab=VSS}

@@ -12,7 +12,7 @@ The cause given before, that COFF's drive cannot follow r_e from 25 to 45 C, was
 
 ## Fix
 
-- The VG load C4 (4 units, 2 pF) and the OUT load CL (2 units, 1 pF, formerly C3 inside the OTA) sit on their own bottom plates. MLV and MLO in cistemp_pgasw tie those plates to VSS at gain 12 only, and at gain 48 they float. GAIN holds for a whole conversion, reset included, so nothing switches inside a conversion. The gain-48 and zoomed reset loops keep their margin without them (loops bench).
+- The VG load C4 (4 units, 2 pF) and the OUT load CL (2 units, 1 pF, formerly C3 inside the OTA) sit on their own bottom plates. MLV and MLO in cistemp_pgasw tie those plates to VSS at gain 12 and while the reset is closed, and at gain 48 they float from the reset's opening to the end of the conversion. Their charge injection at that instant is frozen before both ADC holds, so it cancels like the reset switch's own. The gain-48 loop keeps its margin without them (loops bench). A first version switched on GAIN alone and left the zoomed reset loop short of margin at one crossing (pga_reset_loads.md).
 - RO went from L 157 (143 kOhm) to L 148 (135 kOhm), which balances ss with res and cap high against ff at 1.6 V with res and cap high.
 
 Runs: `signoff sim signoff/dev_cross.toml settle --corner ss_cold,tt,ff_hot,ss_hot_phigh,ff_hot_phigh`, where signoff/dev_cross.toml (not committed) includes signoff/cistemp.toml and adds ss_hot_phigh and ff_hot_phigh (1.6 V, 125 C, res and cap high). The first run used netlists edited by hand to the circuit that commit 6f49587 then drew. The RO sweep used one-off copies of its gain-48 decks with RO's length edited, which were not kept. The last column is commit fe4c0a1. Gain 48 runs at 25 and 45 C whatever the corner's temperature, so ss_cold and ss_hot_phigh share their gain-48 figures.
