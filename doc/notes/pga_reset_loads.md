@@ -11,3 +11,5 @@ Within a conversion the reset is closed only while SAMPLE is high, so this state
 ## Fix
 
 A kit OR gate (XOL in cistemp_pgasw) holds the loads on at gain 12 and while the reset is closed, at either gain. At gain 48 the plates are let go when the reset opens, with OUT near VREF, so OUTL never falls below VSS in the rest of the conversion, and the charge that MLV and MLO inject then is frozen before both ADC holds. A change from the wide to the zoomed range now happens with the plates tied, since GAIN moves at cycle 0 with the reset closed.
+
+The zoomed reset copy with the ADC gate open then reads 110.8 deg at that crossing, and 121.5, 123.5 and 120.9 deg at tt, ss_cold and ff_hot (`signoff sim signoff/dev_cross.toml loops --corner ss_cold_plow,tt,ss_cold,ff_hot` on commit 54095cc, where the private configuration adds the crossing). The settle bench on the same commit reads 0.0273 C at ss_cold and 0.0045 C at tt, and gain 48 at ff, 1.6 V, 125 C with res and cap high reads 0.030 C.
