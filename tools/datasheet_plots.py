@@ -5,7 +5,7 @@ Usage: datasheet_plots.py SIGNOFF_RUN RECORDS_RUN OUTDIR
 
 SIGNOFF_RUN is the folder of `signoff run signoff/cistemp.toml` (build/signoff/cistemp), RECORDS_RUN the
 folder of `make records` (build/signoff/cistemp_records.sim.records). The settling plot reruns the sign-off
-run's own settle deck at ss_cold, gain 48 and 25 C, with its waveform written out.
+run's own settle deck at ss_cold and gain 48, at whichever of 25 and 45 C settles worse, with its waveform written out.
 """
 
 import math
@@ -145,7 +145,11 @@ def plot_noise(records_run, outdir):
 
 
 def plot_settling(signoff_run, outdir, workdir):
-    source = os.path.join(signoff_run, "spec", "settle", "ss_cold", "zoom_25")
+    # The worse of the two gain-48 points at ss_cold
+    settle = figures(os.path.join(signoff_run, "spec", "settle", "ss_cold", "command.log"))
+    point = max(("zoom_25", "zoom_45"), key=lambda label: abs(settle["error_%s_c" % label]))
+    celsius = point.split("_")[1]
+    source = os.path.join(signoff_run, "spec", "settle", "ss_cold", point)
     if os.path.isdir(workdir):
         shutil.rmtree(workdir)
     os.makedirs(workdir)
@@ -172,12 +176,12 @@ def plot_settling(signoff_run, outdir, workdir):
     start, hold = 60 * cycle, 79 * cycle
     window = [(t, v) for t, v in zip(time, out) if start - 1 <= t <= hold]
     # The settle bench's residual at the hold, with the leakage ramp taken out, gives the settled level.
-    residual = figures(os.path.join(signoff_run, "spec", "settle", "ss_cold", "command.log"))["phase_b_zoom_25_mv"]
+    residual = settle["phase_b_%s_mv" % point]
     settled = min(window, key=lambda point: abs(point[0] - hold))[1] - 1e-3 * residual
     band = 1e3 * 0.05 * 48 * PER_KELVIN
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
     axes[0].plot([t - start for t, _ in window], [v for _, v in window], color="tab:blue")
-    axes[0].set_title("OUT in phase B, gain 48, 25 °C, ss_cold")
+    axes[0].set_title("OUT in phase B, gain 48, %s °C, ss_cold" % celsius)
     axes[0].set_xlabel("Time from phase B's start (µs)")
     axes[0].set_ylabel("OUT (V)")
     tail = [(t, v) for t, v in window if t >= hold - 3]

@@ -77,50 +77,48 @@ with G = 12 in the wide range and 48 in the zoomed range. Before trim the temper
 The figures below are from the sign-off run named in the table's first line. Every transistor figure is a simulation of the kit's models with junction areas and estimated wire loads. "DEM array extracted" means that the drawn DEM array is simulated from its extracted layout (capacitance only) and every other block from its schematic. signoff's own status column says "on the schematic" for these rows, because the other blocks are schematics. The column "DEM array from its schematic" gives the same row with the array's schematic in place of its layout, from a second run, where one was made. Rows of the model come from the real-number model with its parameters taken from transistor benches at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 2.0 V, 125 °C, res and cap low).
 
 <!-- spec begin -->
-Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 44f451a (.ci/run on a clean clone, 2026-12-21), with the DEM array's schematic column from `signoff sim signoff/cistemp.toml function wide zoom supply --schematic --corner tt,ss_cold,ff_hot` on commit 6a9adb9.
+Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 35be418 (.ci/run on a clean clone, 2026-12-21), with the DEM array's schematic column from `signoff sim signoff/cistemp.toml function wide zoom supply --schematic --corner tt,ss_cold,ff_hot` on commit becb4da.
 
 | Row | Limit | Worst, sign-off run | DEM array from its schematic | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|---|
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.648 | 1.617 | % | tt | transistors, DEM array extracted | met on the schematic |
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1596 | 2.1225 | % | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1979 | 0.2002 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0138 | 0.0135 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0138 | 0.0135 | °C | ff_hot | transistors, DEM array extracted | met on the schematic (stretch) |
-| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.060822 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic |
-| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.060822 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic (stretch) |
-| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7808 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | measured on the schematic (stretch) |
-| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1322 | 0.1322 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2895 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.1018 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.1013 | — | °C | ff_hot | model, parameters from transistors | met on the schematic |
-| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0535 | — | °C | ss_cold | transistors, DEM array extracted | missed on the schematic |
-| Supply current, averaged over one conversion of a transient | at most 120 | 110.14 | — | uA | tt | transistors, DEM array extracted | met on the schematic |
-| Phase margin of the V-to-I loop | at least 60 | 119.55 | — | deg | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6517 | 1.6207 | % | tt | transistors, DEM array extracted | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1656 | 2.1293 | % | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.2016 | 0.2076 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.014 | 0.0139 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.014 | 0.0139 | °C | ff_hot | transistors, DEM array extracted | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.065634 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.065634 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7734 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1189 | 0.1189 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2758 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.0969 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.0965 | — | °C | ff_hot | model, parameters from transistors | met on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0273 | — | °C | ss_cold | transistors, DEM array extracted | met on the schematic |
+| Supply current, averaged over one conversion of a transient | at most 120 | 110.09 | — | uA | tt | transistors, DEM array extracted | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 108.02 | — | deg | ss_cold | transistors, DEM array extracted | met on the schematic |
 | Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | — | deg | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 7.3068 | — | us | ss_cold | transistors, block alone | met on the schematic |
-| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.007 | — | °C | ss_cold | model, parameters from transistors | met on the schematic |
+| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | — | us | ss_cold | transistors, block alone | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0489 | — | °C | ff_hot | model, parameters from transistors | met on the schematic |
 | Failures of the self-checking sequencer bench around the model | at most 0 | 0 | — |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 | — |  | tt | RTL in Icarus | met |
 | Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 | — |  | tt | routed sequencer, OpenSTA | met |
 | Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | — | ns | tt | routed sequencer, OpenSTA | met |
 | Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | — | ns | tt | routed sequencer, OpenSTA | met |
 | Derate applied to cells and nets in the flow's timing | at least 5 | 5 | — | % | tt | routed sequencer, OpenSTA | met |
-| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0535 | — | °C | ss_cold | transistors, DEM array extracted | missed on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0273 | — | °C | ss_cold | transistors, DEM array extracted | met on the schematic |
 | Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | — | kOhm | ss_cold | transistors, block alone | met on the schematic |
 | Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | — | V | ss_cold | transistors, block alone | met on the schematic |
 | Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | — | nA | ff_hot | transistors, block alone | met on the schematic |
-| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.232 | — | dB | ff_hot vdd=1.6 | transistors, block alone | met on the schematic |
-| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.3693 | — | us | ss_cold | transistors, DEM array extracted | met on the schematic |
+| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.472 | — | dB | ff_hot vdd=1.6 | transistors, block alone | met on the schematic |
+| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.352 | — | us | ss_cold | transistors, DEM array extracted | met on the schematic |
 | Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | — |  | tt | RTL in ngspice through d_cosim, kit cells | met on the schematic |
 <!-- spec end -->
 
-The CI run of commit ea59804, on the same circuits, gave the same table.
-
 The DEM array's own row is the ratio of the eight units together to eight times one unit, with FORCE and DUMP loaded by pnp sites. signoff/cistemp_demarray.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen.
 
-| Row | Limit | Extracted (CI run of 44f451a) | Schematic (`signoff sim signoff/cistemp_demarray.toml demarray --schematic --corner tt,ss_cold,ff_hot`, commit 6a9adb9) | Where |
+| Row | Limit | Extracted (CI run of 35be418) | Schematic (`signoff sim signoff/cistemp_demarray.toml demarray --schematic --corner tt,ss_cold,ff_hot`, commit 35be418) | Where |
 |---|---|---|---|---|
-| dem_ratio | ±0.1 % | -0.0055 % | -0.0046 % | ff_hot |
+| dem_ratio | ±0.1 % | -0.0055 % | -0.0045 % | ff_hot |
 
 ## Plots
 
@@ -136,7 +134,7 @@ Noise of the reading against the number of DEM rotations averaged, from the mode
 
 ![Noise against rotations](datasheet_noise.png)
 
-OUT in phase B at the worst corner for settling (ss_cold, gain 48, 25 °C), from the settle bench's deck of the sign-off run, rerun with its waveform written:
+OUT in phase B at the worst corner for settling (ss_cold, gain 48, at 45 °C, the worse of its two points), from the settle bench's deck of the sign-off run, rerun with its waveform written:
 
 ![Settling of OUT](datasheet_settling.png)
 
@@ -144,26 +142,27 @@ The drawn DEM unit array (layout/cistemp_demarray.tcl), with its dummies and tap
 
 ![DEM unit array](cistemp_demarray.png)
 
-The plots are made by `make plots` (tools/datasheet_plots.py) from the sign-off run of the table above (the CI run of commit 44f451a) and the records run of doc/records.md.
+The plots are made by `make plots` (tools/datasheet_plots.py) from a sign-off run and the records run of doc/records.md. The settling plot is from the CI run of commit 35be418. The reading, trim-error and noise plots are still from the CI run of commit 44f451a and the records of commit 64357f9, before the PGA's loads were switched and the bias amplifier's degeneration was halved, and were not remade.
 
 ## Not met
 
-- Settling, 0.0535 °C at ss_cold against 0.05 °C (rows settling and settling_corners). Gain 12 settles to 0.002 °C. The residue is gain 48 at 25 °C (+0.0535 °C) and 45 °C (-0.0502 °C): the COFF drive's RC is fixed while the emitter's time constant follows r_e, and the gain-48 loop takes about 1.7 us to remove the difference of the two charges (the settling plot). The attempts and what would fix it are in doc/notes/pga_gain48_settling.md. Most of the residue is linear in temperature, and the zoomed two-point trim takes it out (zoomed error after trim 0.014 °C).
-- Outside the specification's corners, at 1.6 V and 125 °C with res and cap high, gain 12 settles 0.58 to 0.83 mV short (-0.27 to -0.39 °C), doc/crossings.md.
-- The loop bench's reset-point margin moved once with a redrawn leaf and could not be repeated (doc/notes/loops_reset_open_order.md). The row takes the booster loop, 68.9 deg worst, which did not move.
-- Every open item stands in signoff/pending.
+Every row of the specification is met in the sign-off run above. Open items stand in signoff/pending:
+
+- Outside the specification's corners, at 1.6 V and 125 °C with res and cap high, gain 12 settles 0.58 mV (ss) and 0.83 mV (ff) short at the hold (-0.27 and -0.39 °C), doc/crossings.md. The emitter's own pole there is 1.19 us, which leaves 0.06 to 0.11 °C even behind an ideal amplifier, and the gain-12 loop adds the rest (doc/notes/pga_settling_hot_lowv.md). Gain 48 is settled to 0.03 °C there.
+- The loop bench's reset-point margin moved once with a redrawn leaf and could not be repeated (doc/notes/loops_reset_open_order.md). A coupling between the bench's copies through a shared reference was found and removed, but it does not explain the move. The row takes the booster loop, 68.9 deg worst.
+- The PGA capacitor array is not drawn yet, so its own row (pga_ratio) is not run.
 
 ## Compared with the reference designs
 
-The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 °C, a 3σ Variation of ±0.7 °C in the Spatial Domain and a 3σ Variation of ±1 °C in the Temporal Domain" (A. Abarca and A. Theuwissen), section 5.1. The second is "A CMOS-Imager-Pixel-Based Temperature Sensor for Dark Current Compensation" (S. Xie, A. Abarca Prouza and A. Theuwissen), Table I, cited by the title under which the first reference lists it, because the text that was read carries no title line. Both are substrate-pnp sensors read through a PGA, with DEM and CDS in the first, built and measured in image-sensor processes. Their figures are measured on silicon, while every cistemp figure is simulated: transistor figures from the CI run of commit 44f451a, the energy from its supply current, and the resolution from its noise rows.
+The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 °C, a 3σ Variation of ±0.7 °C in the Spatial Domain and a 3σ Variation of ±1 °C in the Temporal Domain" (A. Abarca and A. Theuwissen), section 5.1. The second is "A CMOS-Imager-Pixel-Based Temperature Sensor for Dark Current Compensation" (S. Xie, A. Abarca Prouza and A. Theuwissen), Table I, cited by the title under which the first reference lists it, because the text that was read carries no title line. Both are substrate-pnp sensors read through a PGA, with DEM and CDS in the first, built and measured in image-sensor processes. Their figures are measured on silicon, while every cistemp figure is simulated: transistor figures from the CI run of commit 35be418, the energy from its supply current, and the resolution from its noise rows.
 
 | | cistemp, wide range (simulated) | First reference, BJT sensors (measured) | Second reference, BJT sensor (measured) |
 |---|---|---|---|
 | Range | -40 to 125 °C | -40 to 100 °C | -20 to 80 °C |
-| Accuracy | ±0.20 °C after a two-point trim, worst corner, at eight temperatures (±0.23 °C in the model's 5 °C steps, doc/records.md) | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
-| Spread before trim, 3σ | ±0.18 °C, one rotation averaged (σ 0.061 °C of 30 mismatch samples); ±5.3 °C with the DEM stopped | ±0.7 °C in the spatial domain | — |
-| Noise | 0.29 °C rms a conversion, 0.10 °C rms a rotation, worst corner | ±1 °C (3σ) in the temporal domain | 0.04 °C resolution |
+| Accuracy | ±0.20 °C after a two-point trim, worst corner, at eight temperatures (±0.23 °C in the model's 5 °C steps of commit 64357f9, doc/records.md) | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
+| Spread before trim, 3σ | ±0.20 °C, one rotation averaged (σ 0.066 °C of 30 mismatch samples); ±5.3 °C with the DEM stopped | ±0.7 °C in the spatial domain | — |
+| Noise | 0.28 °C rms a conversion, 0.097 °C rms a rotation, worst corner | ±1 °C (3σ) in the temporal domain | 0.04 °C resolution |
 | Energy | 4.0 nJ a conversion, 32 nJ a rotation (110.1 uA at 1.8 V, 20 us and 160 us), without the ADC | — | 8.3 uW for 400 ms, without the ADC |
-| Resolution figure of merit | 0.33 nJ K² (a rotation, 0.1018 °C) | — | 5.3 nJ K² |
+| Resolution figure of merit | 0.30 nJ K² (a rotation, 0.0969 °C) | — | 5.3 nJ K² |
 
 The references trim or fit with a second-order curve where cistemp uses a straight line through two points, and the second reference averages over a 400 ms conversion. The specification's spread is before trim, and the references' spatial spread is after their own calibration, so the rows compare only roughly.

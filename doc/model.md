@@ -51,6 +51,8 @@ From `signoff sim signoff/cistemp.toml model sequencer --corner tt,ss_cold,ff_ho
 | ss_cold, −40 °C | −36.925 | −36.931 | 0.0070 | 0.0607 | 2.3 |
 | ff_hot, 125 °C | 133.599 | 133.603 | 0.0041 | 0.1013 | 1.8 |
 
+The CI run of commit 35be418, after the PGA's loads were switched with the gain and the bias amplifier's degeneration was halved, reads 0.0070, 0.0306 and 0.0489 °C at tt, ss_cold and ff_hot. At ff_hot the transistors read 133.622 °C (0.023 °C above the table) and the model 133.573 °C (0.030 °C below it). At ss_cold the PGA bench's residue ε rose by 1.1e-4 between two commits whose only change to the gain-12 path is the switch in series with each load and the OTA's load moved into the array, although gain 12 keeps its loads and its settling (`signoff sim signoff/cistemp.toml model --corner ss_cold` on commits f3176e1 and 728888b). The cause of the rise has not been found. The benches run with ngspice's default tolerances, which were not varied.
+
 The readings are untrimmed, about 1.7 % high. About 1.3 % is the pnp's own ΔV_BE (its ideality of 1.011 and r_E of 7 to 25 Ω), and 0.4 to 0.8 % is the PGA's residue ε at the hold, which the model carries as a parameter. The noise bench's .noise estimate of the averaged noise at ff_hot was 0.1018 °C, against the model's 0.1013 °C.
 
 ## Away from the corner's temperature
