@@ -52,62 +52,67 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner, the sequencer rows from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met are listed in signoff/pending.
 
 <!-- results begin -->
-Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 44f451a (.ci/run on a clean clone, 2026-12-21, SIGNOFF OPEN; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 35be418 (.ci/run on a clean clone, 2026-12-21, SIGNOFF PASS; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.648 | % | tt | 1.648 | 1.648 | met on the schematic |
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1596 | % | ff_hot | 1.3191 | 2.1596 | met on the schematic |
-| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1979 | °C | ff_hot | 0.1608 | 0.1979 | met on the schematic |
-| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0138 | °C | ff_hot | 0.0007 | 0.0138 | met on the schematic |
-| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0138 | °C | ff_hot | 0.0007 | 0.0138 | met on the schematic (stretch) |
-| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.060822 | °C | tt, sigma of 30 samples | 0.060822 | 0.060822 | met on the schematic |
-| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.060822 | °C | tt, sigma of 30 samples | 0.060822 | 0.060822 | met on the schematic (stretch) |
-| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7808 | °C | tt, sigma of 30 samples | 1.7808 | 1.7808 | measured on the schematic (stretch) |
-| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1322 | °C | ff_hot | 0.085 | 0.1322 | met on the schematic |
-| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2895 | °C | ff_hot | 0.1734 | 0.2895 | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.1018 | °C | ff_hot | 0.0608 | 0.1018 | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.1013 | °C | ff_hot | 0.0607 | 0.1013 | met on the schematic |
-| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0535 | °C | ss_cold | 0.0535 | 0.0535 | missed on the schematic |
-| Supply current, averaged over one conversion of a transient | at most 120 | 110.14 | uA | tt | 110.14 | 110.14 | met on the schematic |
-| Phase margin of the V-to-I loop | at least 60 | 119.55 | deg | ff_hot | 119.55 | 121.29 | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6517 | % | tt | 1.6517 | 1.6517 | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1656 | % | ff_hot | 1.3218 | 2.1656 | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.2016 | °C | ff_hot | 0.1654 | 0.2016 | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.014 | °C | ff_hot | 0.0025 | 0.014 | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.014 | °C | ff_hot | 0.0025 | 0.014 | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.065634 | °C | tt, sigma of 30 samples | 0.065634 | 0.065634 | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.065634 | °C | tt, sigma of 30 samples | 0.065634 | 0.065634 | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7734 | °C | tt, sigma of 30 samples | 1.7734 | 1.7734 | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1189 | °C | ff_hot | 0.0665 | 0.1189 | met on the schematic |
+| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2758 | °C | ff_hot | 0.167 | 0.2758 | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.0969 | °C | ff_hot | 0.0585 | 0.0969 | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.0965 | °C | ff_hot | 0.0584 | 0.0965 | met on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0273 | °C | ss_cold | 0.0273 | 0.0273 | met on the schematic |
+| Supply current, averaged over one conversion of a transient | at most 120 | 110.09 | uA | tt | 110.09 | 110.09 | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 108.02 | deg | ss_cold | 108.02 | 108.99 | met on the schematic |
 | Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | deg | ff_hot | 68.899 | 74.849 | met on the schematic |
-| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 7.3068 | us | ss_cold | 4.905 | 7.3068 | met on the schematic |
-| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.007 | °C | ss_cold | 0.0041 | 0.007 | met on the schematic |
+| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | us | ss_cold | 3.435 | 5.5956 | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0489 | °C | ff_hot | 0.007 | 0.0489 | met on the schematic |
 | Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | ns | tt | 396.95 | 396.95 | met |
 | Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
 | Derate applied to cells and nets in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0535 | °C | ss_cold | 0.0041 | 0.0535 | missed on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0273 | °C | ss_cold | 0.0039 | 0.0273 | met on the schematic |
 | Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | kOhm | ss_cold | 0.83607 | 3.1231 | met on the schematic |
 | Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | V | ss_cold | 0.0066968 | 0.025185 | met on the schematic |
 | Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | nA | ff_hot | 0.0025886 | 0.15427 | met on the schematic |
-| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.232 | dB | ff_hot vdd=1.6 | 96.232 | 107.42 | met on the schematic |
-| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.3693 | us | ss_cold | 6.1171 | 7.3693 | met on the schematic |
+| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.472 | dB | ff_hot vdd=1.6 | 96.472 | 107.1 | met on the schematic |
+| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.352 | us | ss_cold | 6.1048 | 7.352 | met on the schematic |
 | Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- results end -->
 
 ## Open items
 
-Every row of the specification is built, and every row is met but one (CI run of commit 44f451a). Settling reads 0.0535 C at ss, 1.6 V and -40 C against 0.05 C. Gain 12 is settled to 0.002 C there, and the residue is gain 48 at 25 C, because the COFF drive's time constant cannot follow r_e from 25 to 45 C (doc/notes/pga_gain48_settling.md, which records the attempts). The project row settling_corners misses on the same figure.
+Every row of the specification is built and met (CI run of commit 35be418, SIGNOFF PASS on both configurations). Settling, the last row to close, reads 0.027 C at ss, 1.6 V and -40 C against 0.05 C. Its residue was the PGA's slow phase-B mode at gain 48, which scales with every R and C of the path, not COFF's drive failing to follow r_e (doc/notes/pga_gain48_settling.md gives the runs that ruled that out). The VG and OUT loads that only the gain-12 and reset loops need now float at gain 48, and RO was rebalanced.
 
-The crossings run outside CI (doc/crossings.md) found two more cases at 125 C with res and cap high. The OTA's open-loop gain at OUT = VREF fell to 87 dB, and the OTA's fold level was mended (doc/notes/fc_fold_level_res_corner.md). Gain 12 still settles 0.6 to 0.8 mV short at 1.6 V there, which stands in signoff/pending with its figures.
+Open items stand in signoff/pending, which `make check` prints:
 
-One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets, and the move could not be repeated (doc/notes/loops_reset_open_order.md). It stands in signoff/pending until its cause is found.
+- At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.58 to 0.83 mV short (-0.27 to -0.39 C, doc/crossings.md). The emitter's own pole there is 1.19 us, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
+- One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md).
+- The PGA capacitor array (cistemp_pgacap) is not drawn yet. Its locked limits are in the project, and its row is not run until it is drawn.
 
-The model, the sequencer's bench, reset test and flow, and all four planted faults are in the sign-off run. The datasheet is doc/datasheet.md. All open items stand in signoff/pending, which `make check` prints.
+The CI run took 56 minutes against its 30-minute aim (see Run time).
+
+The model's agreement with the transistors rose from 0.004 to 0.007 C to 0.007 to 0.049 C with the circuit changes of this release, still within its 0.1 C row. The cause has not been found (doc/model.md).
 
 ## Run time
 
 <!-- time begin -->
 | Run | Measured | Budget |
 |---|---|---|
-| one whole-channel run (206 us, function deck at tt, `signoff sim` alone on a quiet machine, commit 89297d4) | 53.5 s of one core | 60 s |
-| the whole CI (.ci/run on a clean clone of commit ea59804, 8 cores) | 19 min 36 s, 7087 s of CPU | 30 min |
+| one whole-channel run (206 us, function deck at tt, `signoff sim`, commit 35be418's circuit beside commit f3176e1's on an otherwise quiet machine) | 113 s of one core (f3176e1: 119 s) | 60 s |
+| loop bench at tt, the same way | 433 s of one core (f3176e1: 360 s) | |
+| the whole CI (.ci/run on a clean clone of commit 35be418, 8 cores) | 56 min 19 s, 20864 s of CPU | 30 min |
 
-The CI run fits its 30 minutes because signoff runs each corner, point set and mismatch sample as its own job. It now also runs the model bench at three corners (about 1.5 min of one core each, most of it the whole-channel run), the sequencer's benches, the OpenROAD flow (about 1.5 min) and four planted faults (240 s in all). `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
+signoff runs each corner, point set and mismatch sample as its own job, and the longest jobs are the wide sweeps (eight whole-channel runs in one job). The CI run of commit 35be418 misses the 30-minute aim, and a whole-channel run misses its 60 s budget. Earlier sessions measured 53.5 s for a whole-channel run (commit 89297d4) and 19 min 36 s with 7087 s of CPU for the CI (commit ea59804) on the machines they had. On this machine commit f3176e1's function deck takes as long as 35be418's, so most of the rise is not in this release's circuits, but the old CI was not rerun here to split it. This release adds about 20 % to the loop bench (its gain-48 copies) and about 4 minutes of CPU to fc_gain (a bias block for each OTA copy). `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
 <!-- time end -->
 
 ## Layout of the repository
