@@ -61,6 +61,9 @@ shuffled with seeds 7, 11 and 23, equal to 8 digits in all four orders.
 | gain 48, ADC gate closed | 127.61 deg |
 | gain 48, ADC gate open | 107.05 deg |
 
+Note that the order is not fixed even without a redraw. In two signoff runs of one tree on the
+branch of commit 0f32f2d, the standard-cell subcircuits stood at different places in cells.spice.
+
 The row stays open in signoff/pending until a device order that moves the figure is found or the
 figure is seen to hold through the next redraws.
 
