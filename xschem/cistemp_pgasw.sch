@@ -34,7 +34,10 @@ At gain 48 both plates float once the reset
 opens, so that loop loses 2 pF on VG and 1 pF
 on OUT and settles faster, with margin to spare
 The plates float with OUT near VREF, so OUTL
-stays above VSS for the rest of the conversion} 1560 -320 0 0 0.2 0.2 {}
+stays above VSS for the rest of the conversion
+MLV, MLO 1 um at the least length: under 1 kOhm
+with 2 pF puts the plate's pole near 100 MHz,
+well above every loop crossing, with little junction} 1560 -320 0 0 0.2 0.2 {}
 T {supplies of the gates and the MGP well} 40 -800 0 0 0.2 0.2 {}
 N 0 -540 60 -540 {lab=RST}
 N 140 -540 180 -540 {lab=rst_on}

@@ -61,6 +61,8 @@ shuffled with seeds 7, 11 and 23, equal to 8 digits in all four orders.
 | gain 48, ADC gate closed | 127.61 deg |
 | gain 48, ADC gate open | 107.05 deg |
 
+The design-time bench benches/fc_loop.sp was removed in the same change. Its PGA copies had no VG load and a 1 TOhm servo, and read -5.7 to 15.7 deg at tt, margins that the channel does not have. loops.sp judges every PGA loop on the real channel. Neither bench judges the boosters with the reset closed.
+
 Note that the order is not fixed even without a redraw. In two signoff runs of one tree on the
 branch of commit 0f32f2d, the standard-cell subcircuits stood at different places in cells.spice.
 

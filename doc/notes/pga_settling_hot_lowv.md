@@ -40,7 +40,7 @@ Part of the -0.27 C floor of the near-ideal amplifier above was the bench's own 
 
 The gain-48 fix of commit fe4c0a1 (pga_gain48_settling.md) leaves gain 12 as it was. At 1.6 V and 125 C with res and cap high the settle bench still reads -0.27 C (ss) and -0.39 C (ff), in the runs named in that note and in `make crossings` on commit becb4da (-0.270 and -0.387 C, doc/crossings.md). With res and cap low the same crossings read -0.002 and -0.004 C there.
 
-The floor is the emitter's own pole. An AC run of the emitter node at ff, 1.6 V, 125 C with res and cap high, with the reset closed so that the OTA holds VG in unity feedback, gives 37.7 kOhm at low frequency (r_e at the unit current, which res high lowers) and a pole at 134 kHz, so 1.19 us with 31.6 pF on the emitter (C1 at cap high, the site, the mux and the sense line). A pnp that discharges its node leaves the emitter about n V_T (7/8) exp(-t/τ) short, 10 uV at 9.5 us, which is 0.12 mV at OUT or 0.06 C. The near-ideal amplifier in the table above read -0.27 C with the old bench reference, of which -0.35 mV (-0.16 C) was the reference's leakage artifact, so about -0.11 C. The input network alone therefore leaves 0.06 to 0.11 C at this crossing, at the 0.1 C aim.
+The floor is the emitter's own pole. An AC run of the emitter node at ff, 1.6 V, 125 C with res and cap high (a one-off deck on the netlists of commit fe4c0a1, not kept), with the reset closed so that the OTA holds VG in unity feedback, gives 37.7 kOhm at low frequency (r_e at the unit current, which res high lowers) and a pole at 134 kHz, so 1.19 us with 31.6 pF on the emitter (C1 at cap high, the site, the mux and the sense line). A pnp that discharges its node leaves the emitter about n V_T (7/8) exp(-t/τ) short, 10 uV at 9.5 us, which is 0.12 mV at OUT or 0.06 C. The near-ideal amplifier in the table above read -0.27 C with the old bench reference, of which -0.35 mV (-0.16 C) was the reference's leakage artifact, so about -0.11 C. The input network alone therefore leaves 0.06 to 0.11 C at this crossing, at the 0.1 C aim.
 
 The gain-12 loop adds the rest. One-off runs of the settle bench's gain-12 deck at both crossings, on copies of the netlists of commit 6f49587 with the change below edited in (not kept):
 
