@@ -42,10 +42,7 @@ vdd vdd 0 {vdd}
 vstim stim 0 dc 0 ac 1
 
 * PGA LOOP COPIES
-* reset_adc also carries the bias loop's probes: a series voltage source and a shunt current source at VBP.
-xreset_adc vdd stim vbp_bias drive_bias channel_loop reset=1 gain=0 adc=1
-vprobe vbp_bias drive_bias dc 0 ac 0
-iprobe 0 vbp_bias dc 0 ac 0
+xreset_adc vdd stim vbp_reset_adc vbp_reset_adc channel_loop reset=1 gain=0 adc=1
 xreset_open vdd stim vbp_reset_open vbp_reset_open channel_loop reset=1 gain=0 adc=0
 xg12_adc vdd stim vbp_g12_adc vbp_g12_adc channel_loop reset=0 gain=0 adc=1
 xg12_open vdd stim vbp_g12_open vbp_g12_open channel_loop reset=0 gain=0 adc=0
@@ -53,6 +50,16 @@ xg48_adc vdd stim vbp_g48_adc vbp_g48_adc channel_loop reset=0 gain=1 adc=1
 xg48_open vdd stim vbp_g48_open vbp_g48_open channel_loop reset=0 gain=1 adc=0
 xreset48_adc vdd stim vbp_reset48_adc vbp_reset48_adc channel_loop reset=1 gain=1 adc=1
 xreset48_open vdd stim vbp_reset48_open vbp_reset48_open channel_loop reset=1 gain=1 adc=0
+
+* BIAS LOOP COPIES
+* Each injection at VBP has a reset copy of its own, with the PGA stimulus at ground, so that one AC
+* analysis and one operating point serve every loop. Newton does not converge from its default guess
+* here, and the operating point takes 2,700 to 3,600 iterations of gmin stepping.
+xbias_v vdd 0 vbp_bias_v drive_bias_v channel_loop reset=1 gain=0 adc=1
+vprobe_v vbp_bias_v drive_bias_v dc 0 ac 1
+xbias_i vdd 0 vbp_bias_i drive_bias_i channel_loop reset=1 gain=0 adc=1
+vprobe_i vbp_bias_i drive_bias_i dc 0 ac 0
+iprobe_i 0 vbp_bias_i dc 0 ac 1
 
 * BOOSTER LOOPS
 * The OTA's probe view brings each booster's input gate out beside its driver. Each booster loop is opened
@@ -162,10 +169,15 @@ xadc_boost_p_g48_open out_boost_p_g48_open sample_boost_p_g48_open vdd adc_boost
 lbreak_boost_p_g48_open pr_boost_p_g48_open prg_boost_p_g48_open 1e9
 cbreak_boost_p_g48_open prg_boost_p_g48_open stim 1
 
+* KLU takes a third of Sparse's time over the gmin steps, and Sparse has lost precision in this
+* bench's AC solves.
+.option klu
+
 .control
+ac dec 20 1 1g
+
 * PGA AND BOOSTER LOOPS
 * Margins use the wrapped phase at the first crossing, taken into (-180, 180], so an unstable loop reads negative.
-ac dec 20 10 1g
 let loop_reset_adc = -v(xreset_adc.vg)/v(xreset_adc.inn)
 let mag_reset_adc = mag(loop_reset_adc)
 let phase_reset_adc = ph(loop_reset_adc) * 180 / pi
@@ -306,21 +318,11 @@ if pm_boost_p_g48_open > 180
   let pm_boost_p_g48_open = pm_boost_p_g48_open - 360
 end
 
-set pga_run = $curplot
-
 * BIAS LOOP
 * Voltage and current injection at VBP, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
-alter vstim acmag = 0
-alter vprobe acmag = 1
-ac dec 20 1 1g
-let tv = -v(drive_bias)/v(vbp_bias)
-set voltage_run = $curplot
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 20 1 1g
-let ia = i(vprobe)
+let tv = -v(drive_bias_v)/v(vbp_bias_v)
+let ia = i(vprobe_i)
 let ti = ia/(1 - ia)
-let tv = {$voltage_run}.tv
 let loop_bias = (tv*ti - 1)/(tv + ti + 2)
 let mag_bias = mag(loop_bias)
 let phase_bias = ph(loop_bias) * 180 / pi
@@ -328,28 +330,28 @@ meas ac ugf_bias when mag_bias=1 fall=1
 meas ac phase_at_bias find phase_bias when mag_bias=1 fall=1
 
 * FIGURES
-let pm_reset_adc_deg = {$pga_run}.pm_reset_adc
-let pm_reset_open_deg = {$pga_run}.pm_reset_open
-let pm_reset48_adc_deg = {$pga_run}.pm_reset48_adc
-let pm_reset48_open_deg = {$pga_run}.pm_reset48_open
-let pm_g12_adc_deg = {$pga_run}.pm_g12_adc
-let pm_g12_open_deg = {$pga_run}.pm_g12_open
-let pm_g48_adc_deg = {$pga_run}.pm_g48_adc
-let pm_g48_open_deg = {$pga_run}.pm_g48_open
-let pm_boost_n_deg = {$pga_run}.pm_boost_n
-let pm_boost_p_deg = {$pga_run}.pm_boost_p
-let pm_boost_n_g48_adc_deg = {$pga_run}.pm_boost_n_g48_adc
-let pm_boost_n_g48_open_deg = {$pga_run}.pm_boost_n_g48_open
-let pm_boost_p_g48_adc_deg = {$pga_run}.pm_boost_p_g48_adc
-let pm_boost_p_g48_open_deg = {$pga_run}.pm_boost_p_g48_open
+let pm_reset_adc_deg = pm_reset_adc
+let pm_reset_open_deg = pm_reset_open
+let pm_reset48_adc_deg = pm_reset48_adc
+let pm_reset48_open_deg = pm_reset48_open
+let pm_g12_adc_deg = pm_g12_adc
+let pm_g12_open_deg = pm_g12_open
+let pm_g48_adc_deg = pm_g48_adc
+let pm_g48_open_deg = pm_g48_open
+let pm_boost_n_deg = pm_boost_n
+let pm_boost_p_deg = pm_boost_p
+let pm_boost_n_g48_adc_deg = pm_boost_n_g48_adc
+let pm_boost_n_g48_open_deg = pm_boost_n_g48_open
+let pm_boost_p_g48_adc_deg = pm_boost_p_g48_adc
+let pm_boost_p_g48_open_deg = pm_boost_p_g48_open
 let bias_pm_deg = 180 + phase_at_bias
 if bias_pm_deg > 180
   let bias_pm_deg = bias_pm_deg - 360
 end
 let bias_ugf_khz = ugf_bias / 1e3
 let pga_pm_deg = min(pm_reset_adc_deg, min(pm_reset_open_deg, min(pm_reset48_adc_deg, min(pm_reset48_open_deg, min(pm_g12_adc_deg, min(pm_g12_open_deg, min(pm_g48_adc_deg, min(pm_g48_open_deg, min(pm_boost_n_deg, min(pm_boost_p_deg, min(pm_boost_n_g48_adc_deg, min(pm_boost_n_g48_open_deg, min(pm_boost_p_g48_adc_deg, pm_boost_p_g48_open_deg)))))))))))))
-let ugf_g12_open_mhz = {$pga_run}.ugf_g12_open / 1e6
-let ugf_g48_adc_mhz = {$pga_run}.ugf_g48_adc / 1e6
+let ugf_g12_open_mhz = ugf_g12_open / 1e6
+let ugf_g48_adc_mhz = ugf_g48_adc / 1e6
 print pm_reset_adc_deg pm_reset_open_deg pm_reset48_adc_deg pm_reset48_open_deg pm_g12_adc_deg pm_g12_open_deg pm_g48_adc_deg pm_g48_open_deg
 print pm_boost_n_deg pm_boost_p_deg pm_boost_n_g48_adc_deg pm_boost_n_g48_open_deg pm_boost_p_g48_adc_deg pm_boost_p_g48_open_deg
 print ugf_g12_open_mhz ugf_g48_adc_mhz bias_ugf_khz bias_pm_deg pga_pm_deg
