@@ -13,7 +13,15 @@ vref_source vref_s 0 pwl(0 0 {t_ramp} {vref_level})
 rvref vref_s vref 1k
 
 * CLOCK AND CONTROLS
-vclk clk_s 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {250n - t_edge} 500n)
+* The clock is the 5 ns trapezoid of a pulse source, written as a behavioural source because only the
+* sequencer's input bridge reads it and a pulse's four corners each cut the solver's step to a tenth.
+* vclock_mark puts one breakpoint 3.5 ns into every rising edge, past the bridge's threshold, where the
+* sequencer takes the edge. With the record's 250 ns longest step, the point before each mark lies in
+* the low phase, so no edge is missed.
+.param t_mark={0.7 * t_edge}
+.func clock_shape(phase, edge) { phase < edge ? phase / edge : (phase < 250n ? 1 : (phase < 250n + edge ? (250n + edge - phase) / edge : 0)) }
+bclk clk_s 0 v = {vdd} * clock_shape(time - 500n * floor(time / 500n), {t_edge})
+vclock_mark clock_mark 0 pwl(0 0 {t_mark} 0 {500n + t_mark} 0) r={t_mark}
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {t_reset} 0 {t_reset + t_edge} {vdd})
 rrst rst_s rst_n 1k
