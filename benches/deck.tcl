@@ -46,14 +46,34 @@ proc write_deck {folder title lines parts} {
 
 # Runs FOLDER/deck.sp. Any error, failed measure, interruption or lost time step fails the bench.
 proc run_deck {folder what} {
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > run.log 2>&1"} message]
-    set file [open [file join $folder run.log]]
-    set log [read $file]
-    close $file
-    if {$status} { fail "ngspice failed $what (see $folder/run.log): $message" }
-    foreach pattern {{(?m)^Error\M.*$} {(?m)^.*measure.*failed.*$} {(?m)^.*simulation interrupted.*$} {(?m)^.*Timestep too small.*$}} {
-        if {[regexp $pattern $log line]} { fail "ngspice $what: $line (see $folder/run.log)" }
+    run_decks [list $folder $what]
+}
+
+# Runs the decks of JOBS, pairs of folder and description, side by side, one ngspice on one thread each.
+# Every run is waited for before the first failure is reported.
+proc run_decks {jobs} {
+    set runs {}
+    foreach {folder what} $jobs {
+        set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"]
+        lappend runs [open |$command r] $folder $what
     }
+    set failures {}
+    foreach {run folder what} $runs {
+        if {[catch {close $run} message]} {
+            lappend failures "ngspice failed $what (see $folder/run.log): $message"
+            continue
+        }
+        set file [open [file join $folder run.log]]
+        set log [read $file]
+        close $file
+        foreach pattern {{(?m)^Error\M.*$} {(?m)^.*measure.*failed.*$} {(?m)^.*simulation interrupted.*$} {(?m)^.*Timestep too small.*$}} {
+            if {[regexp $pattern $log line]} {
+                lappend failures "ngspice $what: $line (see $folder/run.log)"
+                break
+            }
+        }
+    }
+    if {[llength $failures]} { fail [join $failures "\n"] }
 }
 
 # Every figure in NAMES that a run printed as 'name = number', as a dict. A missing one fails the bench.

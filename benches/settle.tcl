@@ -69,7 +69,8 @@ proc channel {name mode halt} {
 # RUNS
 # Copy "a" holds phase A and copy "b" phase B of the second conversion. Until its halt each copy
 # follows the sequencer exactly, so the value at the hold instant is the one that the ADC takes.
-proc run_point {label temperature mode} {
+# Each point is written as its own deck, and the three run side by side.
+proc write_point {label temperature mode} {
     global env cycle stretch
     set folder [file join $env(SIGNOFF_DIR) $label]
     set hold_a [expr {58 * $cycle}]
@@ -87,8 +88,7 @@ proc run_point {label temperature mode} {
     lappend lines "print a0 a1 a2 b0 b1 b2 out_min_v" ".endc"
     write_deck $folder "cistemp PGA settling, mode $mode at $temperature C" $lines \
         {spice/cistemp_core.spice benches/adc_load.inc}
-    run_deck $folder "at $temperature C, mode $mode"
-    return [read_figures [file join $folder run.log] {a0 a1 a2 b0 b1 b2 out_min_v}]
+    return [list $folder "at $temperature C, mode $mode"]
 }
 
 # SETTLING ERROR
@@ -102,11 +102,18 @@ proc residual_mv {values copy} {
 }
 
 set points [list [list wide $env(SIGNOFF_TEMP) 0 12] {zoom_25 25 1 48} {zoom_45 45 1 48}]
-set worst 0.0
-set lowest {}
+set jobs {}
 foreach point $points {
     lassign $point label temperature mode gain
-    set values [run_point $label $temperature $mode]
+    lappend jobs {*}[write_point $label $temperature $mode]
+}
+run_decks $jobs
+
+set worst 0.0
+set lowest {}
+foreach point $points {folder what} $jobs {
+    lassign $point label temperature mode gain
+    set values [read_figures [file join $folder run.log] {a0 a1 a2 b0 b1 b2 out_min_v}]
     set phase_a [residual_mv $values a]
     set phase_b [residual_mv $values b]
     set error [expr {($phase_b - $phase_a) * 1e-3 / ($gain * $per_kelvin)}]

@@ -17,22 +17,24 @@ switch -- $bench {
 }
 
 # RUNS
-proc run_point {index temperature vdd mode} {
-    global env
-    set folder [file join $env(SIGNOFF_DIR) point$index]
-    write_deck $folder "cistemp whole channel at $temperature C, $vdd V, mode $mode" \
-        [list ".temp $temperature" ".param vdd=$vdd mode=$mode site0=0 site1=0 hold=0"] \
-        {spice/cistemp.spice benches/channel.inc benches/record.ctl}
-    run_deck $folder "at $temperature C, $vdd V"
-    if {![file exists [file join $folder record.txt]]} { fail "no record at $temperature C, $vdd V" }
-    return [cistemp::post::read_record [file join $folder record.txt]]
-}
-
-set records {}
+# Every point is its own run in its own folder, and the points run side by side.
+set jobs {}
 set index 0
 foreach point $points {
     lassign $point temperature vdd mode
-    lappend records [list $temperature $vdd $mode [run_point [incr index] $temperature $vdd $mode]]
+    set folder [file join $env(SIGNOFF_DIR) point[incr index]]
+    write_deck $folder "cistemp whole channel at $temperature C, $vdd V, mode $mode" \
+        [list ".temp $temperature" ".param vdd=$vdd mode=$mode site0=0 site1=0 hold=0"] \
+        {spice/cistemp.spice benches/channel.inc benches/record.ctl}
+    lappend jobs $folder "at $temperature C, $vdd V"
+}
+run_decks $jobs
+
+set records {}
+foreach point $points {folder what} $jobs {
+    lassign $point temperature vdd mode
+    if {![file exists [file join $folder record.txt]]} { fail "no record $what" }
+    lappend records [list $temperature $vdd $mode [cistemp::post::read_record [file join $folder record.txt]]]
 }
 
 # FIGURES
