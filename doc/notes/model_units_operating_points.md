@@ -1,0 +1,14 @@
+# Unit-current bench operating points
+
+The model's unit-current bench (benches/model_units.inc) solves nine operating points, all units on and then each unit alone. ngspice starts each `op` afresh, and each fails direct Newton and dynamic gmin stepping and converges by true gmin stepping, as the loop bench's copies do (loops_operating_point.md). The nine took 78 s of one core at tt.
+
+| Deck at tt | CPU | Figures |
+|---|---|---|
+| Sparse, nine `op` (b4334b5) | 78 s | reference |
+| KLU, nine `op` | 56 s | equal to ten digits |
+| Sparse, itl1 = 400 | 88 s | still nine gmin-stepping runs |
+| Sparse, one `dc` sweep of a pattern source driving EN through behavioural sources | 80 s | equal to ten digits, every point still by gmin stepping |
+
+The bench now runs on KLU. Raising itl1 only adds failed Newton iterations, and a DC sweep does not carry the previous point's solution across a unit switching on or off, so neither was kept.
+
+These were one-off copies of the deck from a `signoff sim signoff/cistemp.toml model --corner tt` run, run with `ngspice -b` on one thread while other simulations shared the machine.
