@@ -169,37 +169,46 @@ cservo10 inn10 0 1
 xcload10 out10 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=5
 xdut10 vdd 0 inp inn10 out10 ib10 cistemp_fc
 
+* The DC figures are read from the AC analysis's own operating point, because each operating
+* point here takes over 2,000 iterations of gmin stepping. Noise is not supported on KLU, so the
+* noise analysis solves its own on Sparse.
+.option klu
+.option keepopinfo
+
 .control
-op
+ac dec 20 0.1 1g
+
+* SUPPLY AND LEVELS
+setplot op1
 let idd_ua = i(vmeasure) * 1e6
 let ib_headroom = vdd - v(ib5)
 print idd_ua ib_headroom
 
-ac lin 1 0.1 0.1
+* OPEN-LOOP GAIN AT 0.1 HZ
 let gains = vector(11)
 let outs = vector(11)
-let gains[0] = db(out0) - db(inp)
-let outs[0] = op1.v(out0)
-let gains[1] = db(out1) - db(inp)
-let outs[1] = op1.v(out1)
-let gains[2] = db(out2) - db(inp)
-let outs[2] = op1.v(out2)
-let gains[3] = db(out3) - db(inp)
-let outs[3] = op1.v(out3)
-let gains[4] = db(out4) - db(inp)
-let outs[4] = op1.v(out4)
-let gains[5] = db(out5) - db(inp)
-let outs[5] = op1.v(out5)
-let gains[6] = db(out6) - db(inp)
-let outs[6] = op1.v(out6)
-let gains[7] = db(out7) - db(inp)
-let outs[7] = op1.v(out7)
-let gains[8] = db(out8) - db(inp)
-let outs[8] = op1.v(out8)
-let gains[9] = db(out9) - db(inp)
-let outs[9] = op1.v(out9)
-let gains[10] = db(out10) - db(inp)
-let outs[10] = op1.v(out10)
+let gains[0] = db(ac1.out0[0]) - db(ac1.inp[0])
+let outs[0] = v(out0)
+let gains[1] = db(ac1.out1[0]) - db(ac1.inp[0])
+let outs[1] = v(out1)
+let gains[2] = db(ac1.out2[0]) - db(ac1.inp[0])
+let outs[2] = v(out2)
+let gains[3] = db(ac1.out3[0]) - db(ac1.inp[0])
+let outs[3] = v(out3)
+let gains[4] = db(ac1.out4[0]) - db(ac1.inp[0])
+let outs[4] = v(out4)
+let gains[5] = db(ac1.out5[0]) - db(ac1.inp[0])
+let outs[5] = v(out5)
+let gains[6] = db(ac1.out6[0]) - db(ac1.inp[0])
+let outs[6] = v(out6)
+let gains[7] = db(ac1.out7[0]) - db(ac1.inp[0])
+let outs[7] = v(out7)
+let gains[8] = db(ac1.out8[0]) - db(ac1.inp[0])
+let outs[8] = v(out8)
+let gains[9] = db(ac1.out9[0]) - db(ac1.inp[0])
+let outs[9] = v(out9)
+let gains[10] = db(ac1.out10[0]) - db(ac1.inp[0])
+let outs[10] = v(out10)
 let a0_min_db = minimum(gains)
 let a0_lo_db = gains[0]
 let a0_hi_db = gains[10]
@@ -209,7 +218,7 @@ print gains outs
 print a0_min_db a0_lo_db a0_hi_db out_lo out_hi
 
 * UNITY-GAIN FREQUENCY INTO 2.5 PF AT MID SPAN
-ac dec 20 1k 1g
+setplot ac1
 let gain_mid = db(out5) - db(inp)
 meas ac gbw_hz when gain_mid=0 fall=1
 let gbw_mhz = gbw_hz / 1e6
