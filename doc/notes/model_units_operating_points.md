@@ -12,3 +12,7 @@ The model's unit-current bench (benches/model_units.inc) solves nine operating p
 The bench now runs on KLU. Raising itl1 only adds failed Newton iterations, and a DC sweep does not carry the previous point's solution across a unit switching on or off, so neither was kept.
 
 These were one-off copies of the deck from a `signoff sim signoff/cistemp.toml model --corner tt` run, run with `ngspice -b` on one thread while other simulations shared the machine.
+
+## Noise decks
+
+The noise decks (benches/noise.ctl, used by the noise bench and the model's noise runs) solve two operating points for OUT's level in the phase and a third inside the noise analysis, each by true gmin stepping. The first two now run on KLU, and the deck switches back to Sparse before the noise analysis, which ngspice does not run on KLU. A phase-A deck at tt took 23 s instead of 26 s, its spectrum file is equal to every digit, and `signoff sim signoff/cistemp.toml noise --corner tt` prints the same figures as the b4334b5 run to the digit.
