@@ -49,31 +49,49 @@ proc run_deck {folder what} {
     run_decks [list $folder $what]
 }
 
-# Runs the decks of JOBS, pairs of folder and description, side by side, one ngspice on one thread each.
-# Every run is waited for before the first failure is reported.
+# Runs the decks of JOBS, pairs of folder and description, side by side, one ngspice on one thread each and
+# no more runs at once than the machine has cores. Every run is waited for before the first failure is
+# reported.
 proc run_decks {jobs} {
-    set runs {}
-    foreach {folder what} $jobs {
-        set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"]
-        lappend runs [open |$command r] $folder $what
-    }
-    set failures {}
-    foreach {run folder what} $runs {
-        if {[catch {close $run} message]} {
-            lappend failures "ngspice failed $what (see $folder/run.log): $message"
-            continue
+    global deck_queue deck_running deck_failures
+    set deck_queue $jobs
+    set deck_running 0
+    set deck_failures {}
+    set limit [exec getconf _NPROCESSORS_ONLN]
+    while {[llength $deck_queue] || $deck_running} {
+        while {[llength $deck_queue] && $deck_running < $limit} {
+            set deck_queue [lassign $deck_queue folder what]
+            set command [list sh -c "cd '$folder' && exec ngspice -b deck.sp > run.log 2>&1"]
+            set run [open |$command r]
+            fileevent $run readable [list deck_finished $run $folder $what]
+            incr deck_running
         }
+        vwait deck_running
+    }
+    if {[llength $deck_failures]} { fail [join $deck_failures "\n"] }
+}
+
+proc deck_finished {run folder what} {
+    global deck_running deck_failures
+    if {![eof $run]} {
+        read $run
+        return
+    }
+    fileevent $run readable {}
+    if {[catch {close $run} message]} {
+        lappend deck_failures "ngspice failed $what (see $folder/run.log): $message"
+    } else {
         set file [open [file join $folder run.log]]
         set log [read $file]
         close $file
         foreach pattern {{(?m)^Error\M.*$} {(?m)^.*measure.*failed.*$} {(?m)^.*simulation interrupted.*$} {(?m)^.*Timestep too small.*$}} {
             if {[regexp $pattern $log line]} {
-                lappend failures "ngspice $what: $line (see $folder/run.log)"
+                lappend deck_failures "ngspice $what: $line (see $folder/run.log)"
                 break
             }
         }
     }
-    if {[llength $failures]} { fail [join $failures "\n"] }
+    incr deck_running -1
 }
 
 # Every figure in NAMES that a run printed as 'name = number', as a dict. A missing one fails the bench.
