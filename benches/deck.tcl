@@ -49,15 +49,17 @@ proc run_deck {folder what} {
     run_decks [list $folder $what]
 }
 
-# Runs the decks of JOBS, pairs of folder and description, side by side, one ngspice on one thread each and
-# no more runs at once than the machine has cores. Every run is waited for before the first failure is
-# reported.
+# Runs the decks of JOBS, pairs of folder and description, side by side, one ngspice on one thread each.
+# Every run is waited for before the first failure is reported.
+# signoff already runs a job on every core, so a bench takes at most a quarter of the cores for its own
+# runs, and one at a time on 2 cores. With every point at once, the function job of a CI run on 8 cores
+# took 502 s against its 10-minute time-out.
 proc run_decks {jobs} {
     global deck_queue deck_running deck_failures
     set deck_queue $jobs
     set deck_running 0
     set deck_failures {}
-    set limit [exec getconf _NPROCESSORS_ONLN]
+    set limit [expr {max(1, [exec getconf _NPROCESSORS_ONLN] / 4)}]
     while {[llength $deck_queue] || $deck_running} {
         while {[llength $deck_queue] && $deck_running < $limit} {
             set deck_queue [lassign $deck_queue folder what]
