@@ -1,6 +1,6 @@
 # Crossings
 
-Written by tools/crossings.tcl (`make crossings`) on 2026-12-21 from commit becb4da. Each block's shortest bench runs once at the crossings below, outside CI, with `signoff sim`. The figures and verdicts are copied as signoff printed them, failures too. A row's limit is judged here at every crossing, including rows that the sign-off holds at fewer corners.
+Written by tools/crossings.tcl (`make crossings`) on 2026-12-21 from commit 41baba5. Each block's shortest bench runs once at the crossings below, outside CI, with `signoff sim`. The figures and verdicts are copied as signoff printed them, failures too. A row's limit is judged here at every crossing, including rows that the sign-off holds at fewer corners.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -30,13 +30,13 @@ Command: `signoff sim build/crossings/cistemp_crossings.toml startup loops mux_s
 Figures:
 
 ```
-function ss_cold: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34824..0.3489, vout_b=0.85622..0.85686, idd_avg=-9.903e-05, idd_ua=99.03, reading_mv=507.97, reading_c=-36.918, reading_stopped_c=-36.92, error_pct=1.3218
-function ss_cold_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.3486..0.34861, vout_b=0.85661..0.85662, idd_avg=-0.0001311, idd_ua=131.1, reading_mv=508.01, reading_c=-36.898, reading_stopped_c=-36.901, error_pct=1.3304
-function ss_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34885..0.3493, vout_b=1.2209..1.2213, idd_avg=-9.3029e-05, idd_ua=93.029, reading_mv=872.04, reading_c=132.39, reading_stopped_c=132.39, error_pct=1.8563
-function ss_hot_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34855..0.34856, vout_b=1.2226..1.2226, idd_avg=-0.00012349, idd_ua=123.49, reading_mv=874.01, reading_c=133.31, reading_stopped_c=133.31, error_pct=2.087
-function ff_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34862..0.34864, vout_b=1.2235..1.2235, idd_avg=-0.00011845, idd_ua=118.45, reading_mv=874.88, reading_c=133.71, reading_stopped_c=133.72, error_pct=2.1888
-function ff_hot_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34889..0.34962, vout_b=1.2214..1.2221, idd_avg=-8.9278e-05, idd_ua=89.278, reading_mv=872.48, reading_c=132.6, reading_stopped_c=132.6, error_pct=1.9082
-function ff_cold_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34869..0.34876, vout_b=0.85734..0.8574, idd_avg=-9.5499e-05, idd_ua=95.499, reading_mv=508.65, reading_c=-36.603, reading_stopped_c=-36.6, error_pct=1.4568
+function ss_cold: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34823..0.3489, vout_b=0.8562..0.85686, idd_avg=-9.9034e-05, idd_ua=99.034, reading_mv=507.97, reading_c=-36.92, reading_stopped_c=-36.92, error_pct=1.3209
+function ss_cold_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34861..0.34861, vout_b=0.85662..0.85662, idd_avg=-0.00013111, idd_ua=131.11, reading_mv=508.01, reading_c=-36.9, reading_stopped_c=-36.9, error_pct=1.3295
+function ss_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34885..0.34929, vout_b=1.2209..1.2213, idd_avg=-9.3026e-05, idd_ua=93.026, reading_mv=872.04, reading_c=132.39, reading_stopped_c=132.39, error_pct=1.8567
+function ss_hot_plow: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34855..0.34856, vout_b=1.2226..1.2226, idd_avg=-0.00012348, idd_ua=123.48, reading_mv=874.01, reading_c=133.31, reading_stopped_c=133.31, error_pct=2.0869
+function ff_hot_lowv: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34862..0.34864, vout_b=1.2235..1.2235, idd_avg=-0.00011845, idd_ua=118.45, reading_mv=874.9, reading_c=133.72, reading_stopped_c=133.72, error_pct=2.1902
+function ff_hot_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.3489..0.34961, vout_b=1.2214..1.2221, idd_avg=-8.9268e-05, idd_ua=89.268, reading_mv=872.49, reading_c=132.6, reading_stopped_c=132.6, error_pct=1.9095
+function ff_cold_phigh: fall_a=1.4007e-05..0.00019401, fall_b=2.4506e-05..0.00020451, vout_a=0.34868..0.34875, vout_b=0.85733..0.8574, idd_avg=-9.5507e-05, idd_ua=95.507, reading_mv=508.65, reading_c=-36.602, reading_stopped_c=-36.602, error_pct=1.4574
 settle ss_cold: phase_a_wide_mv=-0.0005, phase_b_wide_mv=-0.0034, error_wide_c=-0.0013, phase_a_zoom_25_mv=-0.0037, phase_b_zoom_25_mv=0.0801, error_zoom_25_c=0.0097, phase_a_zoom_45_mv=-0.0046, phase_b_zoom_45_mv=-0.2398, error_zoom_45_c=-0.0273, out48_min_v=0.4907, error_c=0.0273
 settle ss_cold_plow: phase_a_wide_mv=-0.0008, phase_b_wide_mv=0, error_wide_c=0.0004, phase_a_zoom_25_mv=-0.0004, phase_b_zoom_25_mv=0.0003, error_zoom_25_c=0.0001, phase_a_zoom_45_mv=-0.0003, phase_b_zoom_45_mv=-0.003, error_zoom_45_c=-0.0003, out48_min_v=0.4977, error_c=0.0004
 settle ss_hot_lowv: phase_a_wide_mv=0, phase_b_wide_mv=-0.58, error_wide_c=-0.2697, phase_a_zoom_25_mv=-0.0037, phase_b_zoom_25_mv=0.0801, error_zoom_25_c=0.0097, phase_a_zoom_45_mv=-0.0046, phase_b_zoom_45_mv=-0.2398, error_zoom_45_c=-0.0273, out48_min_v=0.4907, error_c=0.2697
@@ -72,20 +72,20 @@ fc_kick ss_hot_plow: out_before_down=0.35007, out_settled_down=0.55027, out_sett
 fc_kick ff_hot_lowv: out_before_down=0.35004, out_settled_down=0.55024, out_settled_up=0.3505, out_late_down=0.5502, out_late_up=0.35045, vref_level=0.35, vg_low=0.27467, vg_high=0.42557, settle_down=1.5883e-05, settle_up=3.1176e-05, residue_down=0.00026972, residue_up=0.00036119, ramp_uv_per_us=15.133, kick_down_mv=75.327, kick_up_mv=75.567, out_step_mv=200.2, recovery_down_us=5.883, recovery_up_us=6.1755, residue_down_mv=0.26972, residue_up_mv=0.36119, recovery_us=6.1755
 fc_kick ff_hot_phigh: out_before_down=0.35003, out_settled_down=0.55018, out_settled_up=0.35038, out_late_down=0.55014, out_late_up=0.35036, vref_level=0.35, vg_low=0.26372, vg_high=0.4364, settle_down=1.8106e-05, settle_up=3.3393e-05, residue_down=0.0012548, residue_up=0.0015829, ramp_uv_per_us=13.967, kick_down_mv=86.278, kick_up_mv=86.402, out_step_mv=200.15, recovery_down_us=8.1059, recovery_up_us=8.3931, residue_down_mv=1.2548, residue_up_mv=1.5829, recovery_us=8.3931
 fc_kick ff_cold_phigh: out_before_down=0.34999, out_settled_down=0.54999, out_settled_up=0.35001, out_late_down=0.54999, out_late_up=0.35001, vref_level=0.35, vg_low=0.2687, vg_high=0.43048, settle_down=1.7278e-05, settle_up=3.2487e-05, residue_down=0.00073115, residue_up=0.00087226, ramp_uv_per_us=1.3, kick_down_mv=81.297, kick_up_mv=80.484, out_step_mv=200, recovery_down_us=7.2778, recovery_up_us=7.4867, residue_down_mv=0.73115, residue_up_mv=0.87226, recovery_us=7.4867
-seq_cosim ss_cold: errors=0, cpu_s=3.48
-seq_cosim ss_cold_plow: errors=0, cpu_s=3.39
-seq_cosim ss_hot_lowv: errors=0, cpu_s=2.68
-seq_cosim ss_hot_plow: errors=0, cpu_s=2.94
-seq_cosim ff_hot_lowv: errors=0, cpu_s=2.48
-seq_cosim ff_hot_phigh: errors=0, cpu_s=3.56
-seq_cosim ff_cold_phigh: errors=0, cpu_s=3.14
+seq_cosim ss_cold: errors=0, cpu_s=2.24
+seq_cosim ss_cold_plow: errors=0, cpu_s=2.16
+seq_cosim ss_hot_lowv: errors=0, cpu_s=1.92
+seq_cosim ss_hot_plow: errors=0, cpu_s=3.1
+seq_cosim ff_hot_lowv: errors=0, cpu_s=2.06
+seq_cosim ff_hot_phigh: errors=0, cpu_s=2.63
+seq_cosim ff_cold_phigh: errors=0, cpu_s=2.21
 ```
 
 Verdicts:
 
 ```
-row function_tt, missed on the schematic: 2.1888 % (at least -2, at most 2) at ff_hot_lowv; 7 values from 1.3218 to 2.1888, 2 outside
-row function_corners, met on the schematic: 2.1888 % (at least -3, at most 3) at ff_hot_lowv; 7 values from 1.3218 to 2.1888
+row function_tt, missed on the schematic: 2.1902 % (at least -2, at most 2) at ff_hot_lowv; 7 values from 1.3209 to 2.1902, 2 outside
+row function_corners, met on the schematic: 2.1902 % (at least -3, at most 3) at ff_hot_lowv; 7 values from 1.3209 to 2.1902
 row settling, missed on the schematic: 0.3868 °C (at most 0.05) at ff_hot_phigh; 7 values from 0.0004 to 0.3868, 2 outside
 row bias_loop_margin, met on the schematic: 101.7075 deg (at least 60) at ss_cold_plow; 7 values from 101.71 to 116.58
 row pga_loop_margin, met on the schematic: 68.8668 deg (at least 60) at ff_hot_lowv; 7 values from 68.867 to 74.849
