@@ -52,19 +52,19 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner, the sequencer rows from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met are listed in signoff/pending.
 
 <!-- results begin -->
-Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 35be418 (.ci/run on a clean clone, 2026-12-21, SIGNOFF PASS; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit c975793 (.ci/run on a clean clone, 2026-12-21, SIGNOFF PASS; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6517 | % | tt | 1.6517 | 1.6517 | met on the schematic |
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1656 | % | ff_hot | 1.3218 | 2.1656 | met on the schematic |
-| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.2016 | °C | ff_hot | 0.1654 | 0.2016 | met on the schematic |
-| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.014 | °C | ff_hot | 0.0025 | 0.014 | met on the schematic |
-| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.014 | °C | ff_hot | 0.0025 | 0.014 | met on the schematic (stretch) |
-| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.065634 | °C | tt, sigma of 30 samples | 0.065634 | 0.065634 | met on the schematic |
-| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.065634 | °C | tt, sigma of 30 samples | 0.065634 | 0.065634 | met on the schematic (stretch) |
-| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7734 | °C | tt, sigma of 30 samples | 1.7734 | 1.7734 | measured on the schematic (stretch) |
-| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1189 | °C | ff_hot | 0.0665 | 0.1189 | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6508 | % | tt | 1.6508 | 1.6508 | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.166 | % | ff_hot | 1.3209 | 2.166 | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.193 | °C | ff_hot | 0.1702 | 0.193 | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0118 | °C | ff_hot | 0.0043 | 0.0118 | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0118 | °C | ff_hot | 0.0043 | 0.0118 | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.063156 | °C | tt, sigma of 30 samples | 0.063156 | 0.063156 | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.063156 | °C | tt, sigma of 30 samples | 0.063156 | 0.063156 | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7726 | °C | tt, sigma of 30 samples | 1.7726 | 1.7726 | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1204 | °C | ff_hot | 0.0674 | 0.1204 | met on the schematic |
 | Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2758 | °C | ff_hot | 0.167 | 0.2758 | met on the schematic |
 | Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.0969 | °C | ff_hot | 0.0585 | 0.0969 | met on the schematic |
 | Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.0965 | °C | ff_hot | 0.0584 | 0.0965 | met on the schematic |
@@ -73,7 +73,7 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 35
 | Phase margin of the V-to-I loop | at least 60 | 108.02 | deg | ss_cold | 108.02 | 108.99 | met on the schematic |
 | Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | deg | ff_hot | 68.899 | 74.849 | met on the schematic |
 | Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | us | ss_cold | 3.435 | 5.5956 | met on the schematic |
-| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0489 | °C | ff_hot | 0.007 | 0.0489 | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0509 | °C | ff_hot | 0.0043 | 0.0509 | met on the schematic |
 | Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -91,28 +91,30 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 35
 
 ## Open items
 
-Every row of the specification is built and met (CI run of commit 35be418, SIGNOFF PASS on both configurations). Settling, the last row to close, reads 0.027 C at ss, 1.6 V and -40 C against 0.05 C. Its residue was the PGA's slow phase-B mode at gain 48, which scales with every R and C of the path, not COFF's drive failing to follow r_e (doc/notes/pga_gain48_settling.md gives the runs that ruled that out). The VG and OUT loads that only the gain-12 and reset loops need now float at gain 48, and RO was rebalanced.
+Every row of the specification is built and met (CI run of commit c975793, SIGNOFF PASS on both configurations). Settling, the last row to close, reads 0.027 C at ss, 1.6 V and -40 C against 0.05 C. Its residue was the PGA's slow phase-B mode at gain 48, which scales with every R and C of the path, not COFF's drive failing to follow r_e (doc/notes/pga_gain48_settling.md gives the runs that ruled that out). The VG and OUT loads that only the gain-12 and reset loops need now float at gain 48, and RO was rebalanced.
 
 Open items stand in signoff/pending, which `make check` prints:
 
 - At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.58 to 0.83 mV short (-0.27 to -0.39 C, doc/crossings.md). The emitter's own pole there is 1.19 us, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
-- One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md).
+- One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md). The bench now runs on KLU, because Sparse was found to lose precision in its AC solves (doc/notes/loops_operating_point.md); whether that was the cause of the recorded move was not checked.
 - The PGA capacitor array (cistemp_pgacap) is not drawn yet. Its locked limits are in the project, and its row is not run until it is drawn.
+- The CI run of commit c975793 took 9,295 s of CPU against the 9,000 s aim, and 24 min 47 s on 8 cores against 30 min (see Run time).
+- A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget. Beside the old bench in the same conditions it takes 0.67 of the time (doc/notes/channel_clock_breakpoints.md).
 
-The CI run took 56 minutes against its 30-minute aim (see Run time).
-
-The model's agreement with the transistors rose from 0.004 to 0.007 C to 0.007 to 0.049 C with the circuit changes of this release, still within its 0.1 C row. The cause has not been found (doc/model.md).
+The model's agreement with the transistors rose from 0.004 to 0.007 C to 0.007 to 0.049 C with the circuit changes of the settling fix, still within its 0.1 C row. The cause has not been found (doc/model.md). With the clock change of this release it reads 0.004 to 0.051 C (CI run of c975793).
 
 ## Run time
 
 <!-- time begin -->
-| Run | Measured | Budget |
-|---|---|---|
-| one whole-channel run (206 us, function deck at tt, `signoff sim`, commit 35be418's circuit beside commit f3176e1's on an otherwise quiet machine) | 113 s of one core (f3176e1: 119 s) | 60 s |
-| loop bench at tt, the same way | 433 s of one core (f3176e1: 360 s) | |
-| the whole CI (.ci/run on a clean clone of commit 35be418, 8 cores) | 56 min 19 s, 20864 s of CPU | 30 min |
+| Run | b4334b5 | This release | Aim |
+|---|---|---|---|
+| the whole CI, .ci/run on a clean clone, 8 cores | 33 min 59 s, 12,810 s of CPU | 24 min 47 s, 9,295 s of CPU (commit c975793) | 30 min, 9,000 s |
+| one whole-channel run (function deck at tt), the two side by side with two other decks on an otherwise idle machine | 165 s of one core | 110 s of one core | 60 s |
+| loop bench, a corner (`signoff sim`) | 543 to 668 s | 136 to 164 s | |
+| OTA gain bench, a corner at both supplies (`signoff sim`) | 274 to 299 s | 102 to 110 s | |
+| longest jobs of the CI run (wall) | wide 821 to 857 s a corner, loops 480 to 562 s | wide 507 to 539 s a corner, zoom 350 to 407 s, supply 238 to 262 s, model 212 to 232 s, flow 216 s | |
 
-signoff runs each corner, point set and mismatch sample as its own job, and the longest jobs are the wide sweeps (eight whole-channel runs in one job). The CI run of commit 35be418 misses the 30-minute aim, and a whole-channel run misses its 60 s budget. Earlier sessions measured 53.5 s for a whole-channel run (commit 89297d4) and 19 min 36 s with 7087 s of CPU for the CI (commit ea59804) on the machines they had. On this machine commit f3176e1's function deck takes as long as 35be418's, so most of the rise is not in this release's circuits, but the old CI was not rerun here to split it. This release adds about 20 % to the loop bench (its gain-48 copies) and about 4 minutes of CPU to fc_gain (a bias block for each OTA copy). `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
+The b4334b5 CI figures are from a clean-clone run on this machine before this release. A rerun of it here the same day, with other simulations beside it, took 1 h 5 min 52 s and 18,037 s of CPU. CPU time is not a steady unit on this machine: the new function deck took 64 s of CPU alone at one hour and 128 s alone at another, so two builds are compared only side by side. The cuts are in doc/notes: the clock's breakpoints (channel_clock_breakpoints.md), one operating point for the loop bench (loops_operating_point.md) and for the OTA gain bench (fc_gain_operating_point.md), KLU for the model's unit currents and the noise decks' level operating points (model_units_operating_points.md), a 66 us current deck (current_bench_length.md), and a bench's points side by side (bench_points_side_by_side.md). The CI run of c975793 meets the 30-minute aim and misses 9,000 s of CPU by 3 %, so it stands in signoff/pending. A CI run of 291b112 an hour earlier, in which each bench ran all its points at once, took 26 min 59 s and 10,467 s. `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
 <!-- time end -->
 
 ## Layout of the repository
