@@ -196,5 +196,5 @@ The landing of commit b4334b5 was read against the netlists, the RTL and the com
    * - R22
      - The CI run took 56 min against its 30 min aim (33 min 59 s and 12,810 s of CPU in a later clean-clone run of b4334b5), and a whole-channel run 113 to 119 s against 60 s, and neither stood in signoff/pending.
      - every new mode adds whole-channel runs to a CI already twice its aim
-     - The whole-channel clock keeps its 5 ns trapezoid through 1 kOhm as a behavioural source with one breakpoint in each rising edge, so a quiet cycle takes five steps instead of 28 and a run 0.67 of the CPU, every row figure within a tenth of its margin of b4334b5's at tt and ff_hot. The loop bench and the OTA gain bench each solve one operating point for their AC analyses, on KLU (a quarter and a third of their CPU), the current bench runs 66 us, the model's unit currents and the noise decks' level operating points run on KLU, and a bench's points run side by side on a quarter of the cores. The CI run of c975793 took 24 min 47 s and 9,295 s of CPU, which meets the 30-minute aim and misses 9,000 s by 3 %, so the CPU time stands in signoff/pending with a whole-channel run's time.
+     - The whole-channel clock keeps its 5 ns trapezoid through 1 kOhm as a behavioural source with one breakpoint in each rising edge, so a quiet cycle takes five steps instead of 28 and a run 0.67 of the CPU, every row figure within a tenth of its margin of b4334b5's at the three corners (signoff sim at tt and ff_hot, then the CI run of c975793). The loop bench and the OTA gain bench each solve one operating point for their AC analyses, on KLU (a quarter and a third of their CPU), the current bench runs 66 us, the model's unit currents and the noise decks' level operating points run on KLU, and a bench's points run side by side on a quarter of the cores. The CI run of c975793 took 24 min 47 s and 9,295 s of CPU, which meets the 30-minute aim and misses 9,000 s by 3 %, so the CPU time stands in signoff/pending with a whole-channel run's time.
      - README's run-time table; doc/notes/channel_clock_breakpoints.md, loops_operating_point.md, fc_gain_operating_point.md, model_units_operating_points.md, current_bench_length.md, bench_points_side_by_side.md; pending rows ci_cpu_time and channel_run_time.

@@ -110,8 +110,8 @@ The model's agreement with the transistors rose from 0.004 to 0.007 C to 0.007 t
 |---|---|---|---|
 | the whole CI, .ci/run on a clean clone, 8 cores | 33 min 59 s, 12,810 s of CPU | 24 min 47 s, 9,295 s of CPU (commit c975793) | 30 min, 9,000 s |
 | one whole-channel run (function deck at tt), the two side by side with two other decks on an otherwise idle machine | 165 s of one core | 110 s of one core | 60 s |
-| loop bench, a corner (`signoff sim`) | 543 to 668 s | 136 to 164 s | |
-| OTA gain bench, a corner at both supplies (`signoff sim`) | 274 to 299 s | 102 to 110 s | |
+| loop bench, a corner (`signoff sim`, other simulations on the machine) | 543 to 668 s | 136 to 164 s | |
+| OTA gain bench, a corner at both supplies (`signoff sim`, other simulations on the machine) | 274 to 299 s | 102 to 110 s | |
 | longest jobs of the CI run (wall) | wide 821 to 857 s a corner, loops 480 to 562 s | wide 507 to 539 s a corner, zoom 350 to 407 s, supply 238 to 262 s, model 212 to 232 s, flow 216 s | |
 
 The b4334b5 CI figures are from a clean-clone run on this machine before this release. A rerun of it here the same day, with other simulations beside it, took 1 h 5 min 52 s and 18,037 s of CPU. CPU time is not a steady unit on this machine: the new function deck took 64 s of CPU alone at one hour and 128 s alone at another, so two builds are compared only side by side. The cuts are in doc/notes: the clock's breakpoints (channel_clock_breakpoints.md), one operating point for the loop bench (loops_operating_point.md) and for the OTA gain bench (fc_gain_operating_point.md), KLU for the model's unit currents and the noise decks' level operating points (model_units_operating_points.md), a 66 us current deck (current_bench_length.md), and a bench's points side by side (bench_points_side_by_side.md). The CI run of c975793 meets the 30-minute aim and misses 9,000 s of CPU by 3 %, so it stands in signoff/pending. A CI run of 291b112 an hour earlier, in which each bench ran all its points at once, took 26 min 59 s and 10,467 s. `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).

@@ -5,9 +5,9 @@ The model's unit-current bench (benches/model_units.inc) solves nine operating p
 | Deck at tt | CPU | Figures |
 |---|---|---|
 | Sparse, nine `op` (b4334b5) | 78 s | reference |
-| KLU, nine `op` | 56 s | equal to ten digits |
+| KLU, nine `op` | 56 s | equal to nine digits, some differing by one in the tenth |
 | Sparse, itl1 = 400 | 88 s | still nine gmin-stepping runs |
-| Sparse, one `dc` sweep of a pattern source driving EN through behavioural sources | 80 s | equal to ten digits, every point still by gmin stepping |
+| Sparse, one `dc` sweep of a pattern source driving EN through behavioural sources | 80 s | equal to nine digits, every point still by gmin stepping |
 
 The bench now runs on KLU. Raising itl1 only adds failed Newton iterations, and a DC sweep does not carry the previous point's solution across a unit switching on or off, so neither was kept.
 
