@@ -14,12 +14,9 @@ set hold_b 19.5e-6
 set reset_open 4.0e-6
 set cds_spacing [expr {$hold_b - $hold_a}]
 set conversion 20e-6
-
-proc block_run {folder title lines parts names} {
-    write_deck $folder $title $lines $parts
-    run_deck $folder "in [file tail $folder]"
-    return [read_figures [file join $folder run.log] $names]
-}
+# The PGA bench's run that goes on to settle the sense line: 20.5 us past the phase-B hold, 15 of its
+# slowest time constant (1.37 us at ss, 1.6 V, 125 C with res and cap high; doc/notes/model_pga_bench.md)
+set settled_end 40e-6
 
 # PNP FIT
 # V_BE = a + b (ln I + ln q_b) + r I, with q_b = (1 + sqrt(1 + 4 I / I_KF)) / 2, a = -b ln Is and b = n Vt.
@@ -125,17 +122,125 @@ proc noise_terms {phase_a phase_b} {
 }
 
 # BLOCK BENCHES
-proc extract_parameters {directory temperature} {
-    global env hold_a phase_b hold_b reset_open
-    set vdd $env(SIGNOFF_VDD)
-    set common [list ".temp $temperature" ".param vdd=$vdd"]
-    set parameters [dict create temperature_c $temperature]
+# The parameters at each of TEMPERATURES, each temperature's benches in DIRECTORY/t<temperature>, as a dict
+# by temperature. The benches run in three stages, each stage's decks side by side: the unit currents,
+# capacitances and phase-A noise; then the pnp, the PGA and phase-B noise, which take their currents and
+# levels from the first; then the OTA at the PGA's phase-B level. JOBS, decks already written as pairs of
+# folder and description, run in the first stage beside them.
+proc temperature_folder {directory temperature} {
+    return [file join $directory t[string map {- m} $temperature]]
+}
 
-    # unit currents into the site, in the analog core
-    set names {current_all level_all}
-    for {set unit 0} {$unit < 8} {incr unit} { lappend names current_$unit level_$unit }
-    set units [block_run [file join $directory units] "cistemp unit currents into site 0" $common \
-        {spice/cistemp_core.spice benches/model_units.inc} $names]
+proc extract_parameters {directory temperatures {jobs {}}} {
+    global env
+    set vdd $env(SIGNOFF_VDD)
+    set unit_names {current_all level_all}
+    for {set unit 0} {$unit < 8} {incr unit} { lappend unit_names current_$unit level_$unit }
+
+    # unit currents into the site in the analog core, the capacitor array, and phase-A noise
+    foreach temperature $temperatures {
+        set folder [temperature_folder $directory $temperature]
+        set common($temperature) [list ".temp $temperature" ".param vdd=$vdd"]
+        write_deck [file join $folder units] "cistemp unit currents into site 0 at $temperature C" $common($temperature) \
+            {spice/cistemp_core.spice benches/model_units.inc}
+        write_deck [file join $folder caps] "cistemp PGA capacitances at $temperature C" $common($temperature) \
+            {benches/model_caps.inc}
+        write_phase [file join $folder noise_phase_a] 0 0 [list ".temp $temperature"]
+        lappend jobs [file join $folder units] "in the unit currents at $temperature C" \
+            [file join $folder noise_phase_a] "in phase-A noise at $temperature C" \
+            [file join $folder caps] "in the capacitances at $temperature C"
+    }
+    run_decks $jobs
+
+    set jobs {}
+    foreach temperature $temperatures {
+        set folder [temperature_folder $directory $temperature]
+        set units($temperature) [read_figures [file join $folder units run.log] $unit_names]
+        set noise_a($temperature) [read_phase [file join $folder noise_phase_a]]
+
+        # pnp site alone, at 0.8, 0.9, 1, 1.1 and 1.25 times each phase's current
+        set currents($temperature) {}
+        foreach phase [list [dict get $units($temperature) current_0] [dict get $units($temperature) current_all]] {
+            foreach factor {0.8 0.9 1.0 1.1 1.25} { lappend currents($temperature) [expr {$factor * $phase}] }
+        }
+        set lines $common($temperature)
+        set index 0
+        foreach current $currents($temperature) {
+            incr index
+            lappend lines "xsite$index e$index 0 cistemp_site" "isite$index 0 e$index $current"
+        }
+        lappend lines .control op
+        for {set index 1} {$index <= 10} {incr index} { lappend lines "let level_$index = v(e$index)" "print level_$index" }
+        lappend lines .endc
+        write_deck [file join $folder pnp] "cistemp pnp site at ten emitter currents at $temperature C" $lines {}
+        lappend jobs [file join $folder pnp] "in the pnp site at $temperature C"
+
+        # PGA in one conversion, each mode at two phase-B currents. Zoomed, they give 57 and 62 mV steps,
+        # so that OUT stays in its span at any temperature.
+        set thermal [expr {$::boltzmann * ($temperature + 273.15) / $::charge}]
+        set ratio [expr {[dict get $units($temperature) current_all] / [dict get $units($temperature) current_0]}]
+        set fractions(0) {1.0 0.8}
+        set fractions(1) [lmap step {0.057 0.062} {expr {$ratio * exp(-$step / $thermal)}}]
+        # The wide run of one unit, as the channel runs, goes on to settle the sense line.
+        foreach mode {0 1} {
+            foreach fraction $fractions($mode) index {0 1} {
+                set stop [expr {$mode == 0 && $index == 0 ? $::settled_end : $::conversion}]
+                write_deck [file join $folder pga_m${mode}_$index] "cistemp PGA at $temperature C, mode $mode, phase-B current $fraction units" \
+                    [concat $common($temperature) [list ".param mode=$mode fraction=$fraction current_unit=[dict get $units($temperature) current_0] t_stop=$stop"]] \
+                    {spice/cistemp_core.spice benches/model_pga.inc}
+                lappend jobs [file join $folder pga_m${mode}_$index] "in the PGA at $temperature C, mode $mode, step $index"
+            }
+        }
+        write_phase [file join $folder noise_phase_b] 1 [dict get $noise_a($temperature) sense_v] [list ".temp $temperature"]
+        lappend jobs [file join $folder noise_phase_b] "in phase-B noise at $temperature C"
+    }
+    run_decks $jobs
+
+    set jobs {}
+    foreach temperature $temperatures {
+        set folder [temperature_folder $directory $temperature]
+        foreach mode {0 1} {
+            foreach index {0 1} {
+                set pga($temperature,$mode,$index) [read_figures [file join $folder pga_m${mode}_$index run.log] \
+                    {vout_a vout_b sense_a sense_b sense_end vref_b offset_b}]
+            }
+        }
+        # OTA gain with OUT at the phase-B level of the wide step
+        set level [expr {[dict get $pga($temperature,0,0) vout_b] - 0.35}]
+        write_deck [file join $folder ota] "cistemp PGA OTA open-loop gain at the phase-B level at $temperature C" \
+            [concat $common($temperature) [list ".param level=$level"]] {benches/model_ota.inc}
+        lappend jobs [file join $folder ota] "in the OTA at $temperature C"
+    }
+    run_decks $jobs
+
+    set result [dict create]
+    foreach temperature $temperatures {
+        set folder [temperature_folder $directory $temperature]
+        set levels [read_figures [file join $folder pnp run.log] [lmap index {1 2 3 4 5 6 7 8 9 10} {string cat level_ $index}]]
+        set points {}
+        set index 0
+        foreach current $currents($temperature) {
+            incr index
+            lappend points [list $current [dict get $levels level_$index]]
+        }
+        set caps [read_figures [file join $folder caps run.log] {c1 c2_fixed c2_switched c_offset c_vg c_vg_zoom}]
+        set ota [read_figures [file join $folder ota run.log] {ota_gain out_level}]
+        set noise_b [read_phase [file join $folder noise_phase_b]]
+        for {set mode 0} {$mode < 2} {incr mode} {
+            for {set index 0} {$index < 2} {incr index} { set runs($mode,$index) $pga($temperature,$mode,$index) }
+        }
+        dict set result $temperature [combine_parameters $temperature $units($temperature) $points $caps $ota \
+            $noise_a($temperature) $noise_b [array get runs]]
+    }
+    return $result
+}
+
+# The model's parameters at one temperature from its block benches' figures. RUNS holds the PGA runs by
+# mode,index.
+proc combine_parameters {temperature units points caps ota noise_a noise_b runs} {
+    global hold_a phase_b hold_b reset_open
+    array set pga $runs
+    set parameters [dict create temperature_c $temperature]
     set total 0.0
     set level 0.0
     for {set unit 0} {$unit < 8} {incr unit} {
@@ -146,59 +251,17 @@ proc extract_parameters {directory temperature} {
     dict set parameters unit_level $level
     dict set parameters unit_slope [expr {($total - [dict get $units current_all]) / ($total * ([dict get $units level_all] - $level))}]
     dict set parameters unit_ratio [expr {[dict get $units current_all] / [dict get $units current_0]}]
-
-    # pnp site alone, at 0.8, 0.9, 1, 1.1 and 1.25 times each phase's current
-    set currents {}
-    foreach phase [list [dict get $units current_0] [dict get $units current_all]] {
-        foreach factor {0.8 0.9 1.0 1.1 1.25} { lappend currents [expr {$factor * $phase}] }
-    }
-    set lines $common
-    set names {}
-    set index 0
-    foreach current $currents {
-        incr index
-        lappend lines "xsite$index e$index 0 cistemp_site" "isite$index 0 e$index $current"
-        lappend names level_$index
-    }
-    lappend lines .control op
-    foreach name $names { lappend lines "let $name = v(e[string range $name 6 end])" "print $name" }
-    lappend lines .endc
-    set levels [block_run [file join $directory pnp] "cistemp pnp site at ten emitter currents" $lines {} $names]
-    set points [lmap current $currents name $names {list $current [dict get $levels $name]}]
-    set parameters [dict merge $parameters [fit_pnp $points $temperature]]
-
-    # capacitor array
-    set caps [block_run [file join $directory caps] "cistemp PGA capacitances" $common \
-        {benches/model_caps.inc} {c1 c2_fixed c2_switched c_offset c_vg c_vg_zoom}]
-    set parameters [dict merge $parameters $caps]
-
-    # PGA in one conversion, each mode at two phase-B currents. Zoomed, they give 57 and 62 mV steps,
-    # so that OUT stays in its span at any temperature.
-    set thermal [expr {$::boltzmann * ($temperature + 273.15) / $::charge}]
-    set ratio [expr {[dict get $units current_all] / [dict get $units current_0]}]
-    set fractions(0) {1.0 0.8}
-    set fractions(1) [lmap step {0.057 0.062} {expr {$ratio * exp(-$step / $thermal)}}]
-    foreach mode {0 1} {
-        foreach fraction $fractions($mode) index {0 1} {
-            set pga($mode,$index) [block_run [file join $directory pga_m${mode}_$index] "cistemp PGA, mode $mode, phase-B current $fraction units" \
-                [concat $common [list ".param mode=$mode fraction=$fraction current_all=[dict get $units current_all] current_unit=[dict get $units current_0]"]] \
-                {spice/cistemp_bias.spice spice/cistemp_pga.spice benches/model_pga.inc} \
-                {vout_a vout_b sense_a sense_b vref_b offset_b}]
-        }
-    }
-
-    # OTA gain with OUT at the phase-B level of the wide step
-    set level [expr {[dict get $pga(0,0) vout_b] - 0.35}]
-    set ota [block_run [file join $directory ota] "cistemp PGA OTA open-loop gain at the phase-B level" \
-        [concat $common [list ".param level=$level"]] {benches/model_ota.inc} {ota_gain out_level}]
+    set parameters [dict merge $parameters [fit_pnp $points $temperature] $caps]
     dict set parameters ota_gain [dict get $ota ota_gain]
 
     # noise spectra and the virtual ground's leakage, each phase
-    set noise_a [run_phase 0 0 noise_ [list ".temp $temperature"]]
-    set noise_b [run_phase 1 [dict get $noise_a sense_v] noise_ [list ".temp $temperature"]]
     set parameters [dict merge $parameters [noise_terms $noise_a $noise_b]]
     dict set parameters leakage_a [expr {1e-12 * [dict get $noise_a leakage_pa]}]
     dict set parameters leakage_b [expr {1e-12 * [dict get $noise_b leakage_pa]}]
+
+    # The sense line's unsettled part of the phase-B step at the hold, from the wide run of one unit
+    set settled [dict get $pga(0,0) sense_end]
+    dict set parameters sense_residue [expr {([dict get $pga(0,0) sense_b] - $settled) / ([dict get $pga(0,0) sense_a] - $settled)}]
 
     # PGA terms: the static gain with the OTA's finite gain, then what the transient adds
     set gain [dict get $parameters ota_gain]
@@ -226,7 +289,7 @@ proc extract_parameters {directory temperature} {
 
 set parameter_names {temperature_c pnp_is pnp_n pnp_re pnp_ikf
     unit_current_0 unit_current_1 unit_current_2 unit_current_3 unit_current_4 unit_current_5 unit_current_6 unit_current_7
-    unit_level unit_slope c1 c2_fixed c2_switched c_offset c_vg c_vg_zoom ota_gain residue_wide residue_zoom
+    unit_level unit_slope c1 c2_fixed c2_switched c_offset c_vg c_vg_zoom ota_gain residue_wide residue_zoom sense_residue
     injection_wide injection_zoom reset_wide reset_zoom offset_level leakage_a leakage_b noise_white noise_flicker}
 
 proc write_parameters {path parameters} {

@@ -14,21 +14,22 @@ require_environment
 set directory $env(SIGNOFF_DIR)
 set simulation [compile_model $directory]
 
-# Parameters at one temperature, in their own folder, and the model's record of one rotation there.
-proc model_point {name temperature mode record} {
+# The model's record of one rotation at each of TEMPERATURES, each from the parameters of its own block
+# benches in DIRECTORY/NAME, appended to RECORD in order.
+proc model_points {name temperatures mode record} {
     global directory simulation
-    set folder [file join $directory $name]
-    file mkdir $folder
-    set parameters [extract_parameters $folder $temperature]
-    write_parameters [file join $folder parameters.txt] $parameters
-    run_model $simulation [file join $folder parameters.txt] [file join $folder record.txt] $mode 8 {}
-    set file [open [file join $folder record.txt]]
-    set lines [lrange [split [string trim [read $file]] \n] 1 end]
-    close $file
-    set file [open $record a]
-    puts $file [join $lines \n]
-    close $file
-    return $parameters
+    set parameters [extract_parameters [file join $directory $name] $temperatures]
+    foreach temperature $temperatures {
+        set folder [temperature_folder [file join $directory $name] $temperature]
+        write_parameters [file join $folder parameters.txt] [dict get $parameters $temperature]
+        run_model $simulation [file join $folder parameters.txt] [file join $folder record.txt] $mode 8 {}
+        set file [open [file join $folder record.txt]]
+        set lines [lrange [split [string trim [read $file]] \n] 1 end]
+        close $file
+        set file [open $record a]
+        puts $file [join $lines \n]
+        close $file
+    }
 }
 
 proc trim {record low high} {
@@ -52,9 +53,9 @@ if {$env(SIGNOFF_SEED) eq {}} {
         set file [open $record w]
         puts $file "# mode temperature_c pointer vout_a_v vout_b_v"
         close $file
-        for {set temperature $first} {$temperature <= $last} {incr temperature 5} {
-            model_point ${range}_[string map {- m} $temperature] $temperature $mode $record
-        }
+        set temperatures {}
+        for {set temperature $first} {$temperature <= $last} {incr temperature 5} { lappend temperatures $temperature }
+        model_points $range $temperatures $mode $record
         if {[catch {cistemp::post::rotations [cistemp::post::read_record $record]} averages]} { fail $averages }
         foreach average $averages {
             set celsius [cistemp::post::temperature $mode [dict get $average reading]]
@@ -67,7 +68,7 @@ if {$env(SIGNOFF_SEED) eq {}} {
 } else {
     # DEM RUNNING AND STOPPED
     set rotations 2000
-    set parameters [extract_parameters [file join $directory blocks] 27]
+    set parameters [dict get [extract_parameters [file join $directory blocks] 27] 27]
     set parameter_file [file join $directory parameters.txt]
     write_parameters $parameter_file $parameters
     foreach state {running stopped} hold {0 1} {

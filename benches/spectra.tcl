@@ -7,17 +7,27 @@ proc run_phase {phase_b sense_a {prefix {}} {lines {}}} {
     global env
     set name [expr {$phase_b ? "phase_b" : "phase_a"}]
     set folder [file join $env(SIGNOFF_DIR) $prefix$name]
+    write_phase $folder $phase_b $sense_a $lines
+    run_deck $folder "in $name"
+    return [read_phase $folder]
+}
+
+proc write_phase {folder phase_b sense_a lines} {
+    global env
     write_deck $folder "cistemp noise, phase [expr {$phase_b ? "B" : "A"}]" \
         [concat $lines [list ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0 sense_a=$sense_a"]] \
         {spice/cistemp_core.spice benches/noise.inc benches/noise.ctl}
-    run_deck $folder "in $name"
+}
+
+# The levels and the spectrum of a phase's run in FOLDER.
+proc read_phase {folder} {
     set file [open [file join $folder run.log]]
     set log [read $file]
     close $file
     set levels [dict create]
     foreach level {out_v vg_v sense_v leakage_pa} {
         if {![regexp -line "^$level\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-            fail "$name: no operating point for $level"
+            fail "[file tail $folder]: no operating point for $level"
         }
         dict set levels $level $value
     }

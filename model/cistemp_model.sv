@@ -27,6 +27,7 @@ module cistemp_model (
   real c1, c2_fixed, c2_switched, c_offset, c_vg, c_vg_zoom;
   real ota_gain;
   real residue [2];                           // relative settling and sampling residue at the hold, per mode
+  real sense_residue;                         // sense line's unsettled part of the phase-B step at its hold
   real injection [2];                         // charge injection between the holds, as output volts, per mode
   real reset_level [2];                       // OUT when the reset opens, per mode
   real offset_level;                          // COFF's drive at the phase-B hold
@@ -40,6 +41,8 @@ module cistemp_model (
   real    sense_open;
   real    leak_charge;
   real    time_last;
+  logic   rst_last;
+  logic   phase_a_last;
   real    pole_state [FLICKER_POLES];
   real    pole_time;
   logic   noisy;
@@ -88,9 +91,11 @@ module cistemp_model (
     return 1.0 / (1.0 + (zoomed ? c_vg_zoom : c_vg) / (ota_gain * feedback(zoomed)));
   endfunction
 
+  // In phase B the sense line still lies a part of the step above the emitter's settled level.
   function automatic real output_level();
-    real step, level;
-    step  = (c1 / feedback(gain)) * loop_factor(gain) * (1.0 + residue[gain]) * (sense_open - emitter);
+    real sensed, step, level;
+    sensed = (en == 8'hff) ? sense_open - emitter : (1.0 - sense_residue) * (sense_open - emitter);
+    step  = (c1 / feedback(gain)) * loop_factor(gain) * (1.0 + residue[gain]) * sensed;
     level = reset_level[gain] + step + leak_charge / feedback(gain);
     if (off) level += injection[gain] - (c_offset / feedback(gain)) * loop_factor(gain) * offset_level;
     else if (en != 8'hff) level += injection[gain];
@@ -168,6 +173,7 @@ module cistemp_model (
     take("ota_gain",        ota_gain);
     take("residue_wide",    residue[0]);
     take("residue_zoom",    residue[1]);
+    take("sense_residue",   sense_residue);
     take("injection_wide",  injection[0]);
     take("injection_zoom",  injection[1]);
     take("reset_wide",      reset_level[0]);
@@ -192,6 +198,8 @@ module cistemp_model (
     pole_time   = 0.0;
     leak_charge = 0.0;
     time_last   = 0.0;
+    rst_last    = rst;
+    phase_a_last = (en == 8'hff);
     emitter     = emitter_level(en);
     sense_open  = emitter;
     out         = reset_level[gain];
@@ -200,12 +208,15 @@ module cistemp_model (
     ready       = 1'b1;
   end
 
-  // Leakage charges the feedback capacitance from the reset's opening, at each phase's own rate.
+  // Leakage charges the feedback capacitance from the reset's opening, at each phase's own rate. The
+  // interval since the last event is taken in the reset and phase that held over it.
   task automatic advance();
     real now;
     now = $realtime;
-    if (!rst) leak_charge += ((en == 8'hff) ? leakage_a : leakage_b) * (now - time_last) * 1e-9;
-    time_last = now;
+    if (!rst_last) leak_charge += (phase_a_last ? leakage_a : leakage_b) * (now - time_last) * 1e-9;
+    time_last    = now;
+    rst_last     = rst;
+    phase_a_last = (en == 8'hff);
   endtask
 
   // The ADC tracks OUT while SAMPLE is high and holds it, with the noise of that instant, when it falls.
