@@ -151,7 +151,7 @@ The landed first cut (commit e2cf2ce) was read by a reviewer who had no part in 
 Review of the whole specification built
 ----------------------------------------
 
-The landing of commit f3176e1 was read by a reviewer who had no part in it, with the specification, the plan and this table. It reran the settle bench at ss_cold, solved a small pole model of the phase-B network, and reran the channel's figures with ``signoff run`` on a clean clone and with ``signoff sim`` at corners that the locked table does not visit. R19 and R20 concern the model's agreement row and its planted fault, and are not taken up here.
+The landing of commit f3176e1 was read by a reviewer who had no part in it, with the specification, the plan and this table. It reran the settle bench at ss_cold, solved a small pole model of the phase-B network, and reran the channel's figures with ``signoff run`` on a clean clone and with ``signoff sim`` at corners that the locked table does not visit. R19 and R20 concern the model's agreement row and its planted fault, and were taken up with the model's range.
 
 .. list-table::
    :header-rows: 1
@@ -178,11 +178,21 @@ The landing of commit f3176e1 was read by a reviewer who had no part in it, with
      - an unexplained margin is no margin
      - The bench's PGA copies shared one VREF source through 1 kOhm, which carried 2.9 % of the stimulus at 1 MHz, so each figure held the other copies' response. Each copy now has its own reference, and the figures hold to 8 digits through shuffled device orders. No second operating point was found. The recorded move is larger than the coupling explains, so its cause is still unknown and the item stays pending (doc/notes/loops_reset_open_order.md). The bench now also judges the reset loop and both boosters at gain 48, with the loads off.
      - Row pga_loop_margin, worst 68.9 deg (pfet booster at ff_hot).
+   * - R19
+     - model.agreement_c compared the model with the transistors at the very temperature where its PGA terms were fitted, so only the unit currents and the pnp fit could differ (0.004 to 0.007 C). With ss_cold's process and supply the model read 0.19 C high at 125 C, where no row looked.
+     - the model row could not fail, and the records at the hot end leaned on a model off by twice the limit
+     - The model bench runs the block benches and the whole channel at -40 C, the corner's own temperature and 125 C, and the row takes the largest difference. That made the row fail at once: 0.161 C at ss_cold's 125 C. The PGA bench now runs in the analog core with the real units and their drive, the sequencer's 2 ns edges and reltol 1e-5. The model carries the sense line's residue at the phase-B hold, 4.6e-4 of the step at that point, as a term measured in the same bench. Worst difference 0.0118 C over the seven points (doc/notes/model_pga_bench.md, doc/model.md).
+     - Row model_agreement at every corner over the three temperatures (signoff sim of the model bench on the working tree of 3f0bae2; the CI run in the README).
+   * - R20
+     - The fault that should move a figure of the model (sense gates on the force line) moved only the transistors; none of the model's parameters moved. dem_ratio sees output resistance, leakage and extracted capacitance, never mismatch, and nothing said so.
+     - a fault and a row that showed less than they claimed
+     - A second circuit fault, fc_degeneration_half, draws the OTA's fold degeneration R4 and R5 at half length. It reaches the model through its noise decks: on a patched copy the model's own averaged noise read 0.1399 C at ff_hot against 0.12 C, and its agreement stayed at 0.0095 C. mux_sense_on_force is kept on model_agreement. The datasheet and doc/notes/dem_layout.md state dem_ratio's reach, and the common-centroid cancellation as a property of the placement.
+     - Faults fc_degeneration_half (spec:noise_averaged_model) and mux_sense_on_force (spec:model_agreement) in signoff/cistemp.toml.
 
 Review of the settling fix
 --------------------------
 
-The landing of commit b4334b5 was read against the netlists, the RTL and the committed figures, and its CI was rerun on a clean clone. R21 and R23 concern the loop bench's gain-48 copies and the model's agreement, and are taken up with the ADC mode and the model's range.
+The landing of commit b4334b5 was read against the netlists, the RTL and the committed figures, and its CI was rerun on a clean clone. R21 concerns the loop bench's gain-48 copies and is taken up with the ADC mode. R23 concerns the model's agreement and was taken up with the model's range.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +208,8 @@ The landing of commit b4334b5 was read against the netlists, the RTL and the com
      - every new mode adds whole-channel runs to a CI already twice its aim
      - The whole-channel clock keeps its 5 ns trapezoid through 1 kOhm as a behavioural source with one breakpoint in each rising edge, so a quiet cycle takes five steps instead of 28 and a run 0.67 of the CPU, every row figure within a tenth of its margin of b4334b5's at the three corners (signoff sim at tt and ff_hot, then the CI run of c975793). The loop bench and the OTA gain bench each solve one operating point for their AC analyses, on KLU (a quarter and a third of their CPU), the current bench runs 66 us, the model's unit currents and the noise decks' level operating points run on KLU, and a bench's points run side by side on a quarter of the cores. The CI run of c975793 took 24 min 47 s and 9,295 s of CPU, which meets the 30-minute aim and misses 9,000 s by 3 %, so the CPU time stands in signoff/pending with a whole-channel run's time.
      - README's run-time table; doc/notes/channel_clock_breakpoints.md, loops_operating_point.md, fc_gain_operating_point.md, model_units_operating_points.md, current_bench_length.md, bench_points_side_by_side.md; pending rows ci_cpu_time and channel_run_time.
+   * - R23
+     - The model's agreement rose from 0.004 to 0.007 C to 0.007 to 0.049 C with no cause found. A probable one was that CL now sits behind MLO, so the ADC gate's charge splits differently, which the model's PGA bench need not see the same way.
+     - half the model row used by an unexplained term
+     - The PGA bench was run at ss_cold, 1.6 V, -40 C with MLO shorted. Its one-unit step moved by -0.8 uV and the whole channel's by -10 uV, the record's resolution, so MLO is ruled out as a cause of more than 0.005 C. Two faults of the old PGA bench as large as the rise were found on this commit: its default tolerance (61 uV at ff, 2.0 V, 125 C) and its own current sources with slow edges. Both are fixed (R19). The commits of the rise were not rerun.
+     - doc/model.md (the earlier rise) and doc/notes/model_pga_bench.md; row model_agreement.

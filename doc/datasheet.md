@@ -114,7 +114,7 @@ Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 
 | Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | — |  | tt | RTL in ngspice through d_cosim, kit cells | met on the schematic |
 <!-- spec end -->
 
-The DEM array's own row is the ratio of the eight units together to eight times one unit, with FORCE and DUMP loaded by pnp sites. signoff/cistemp_demarray.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen.
+The DEM array's own row is the ratio of the eight units together to eight times one unit, with FORCE and DUMP loaded by pnp sites. signoff/cistemp_demarray.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen. The run has no mismatch, so the row sees the units' output resistance, leakage and the extracted capacitance on the steering edges, and never mismatch. That a linear gradient along the row cancels in each unit is a property of the mirrored placement (doc/notes/dem_layout.md), not a simulated figure.
 
 | Row | Limit | Extracted (CI run of 35be418) | Schematic (`signoff sim signoff/cistemp_demarray.toml demarray --schematic --corner tt,ss_cold,ff_hot`, commit 35be418) | Where |
 |---|---|---|---|---|

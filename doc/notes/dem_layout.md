@@ -48,7 +48,9 @@ The demarray bench (benches/demarray.sp) runs the extracted array with the real 
 | ss_cold | 9.324 | 1.166 | -0.0016 |
 | ff_hot | 9.725 | 1.216 | -0.0055 |
 
-The figures are from `signoff sim signoff/cistemp_demarray.toml demarray --corner CORNER`, and the whole `signoff run signoff/cistemp_demarray.toml` gave the same worst case (ff_hot) with SIGNOFF PASS. No mismatch is simulated, so the figure is the systematic error of output resistance and leakage alone.
+The figures are from `signoff sim signoff/cistemp_demarray.toml demarray --corner CORNER`, and the whole `signoff run signoff/cistemp_demarray.toml` gave the same worst case (ff_hot) with SIGNOFF PASS. No mismatch is simulated, so the row never sees mismatch. It compares the eight units together with the rotation average of one unit, and can see only what differs between those two states on an array whose units are equal: the units' output resistance at the two force-line levels, leakage, and the extracted capacitance that charges on the steering edges.
+
+What the common-centroid placement buys is a property of the placement, not a simulated figure. The two halves of each unit sit in columns mirrored about the array's centre, so a gradient that is linear along the row gives each half an equal and opposite shift, and it cancels in each unit. A gradient across the rows moves every unit alike, because each device kind has a row of its own. A curved gradient, and the edge effects that the dummies and the tap ring are there for, are not in the kit's models, and nothing here simulates them.
 
 With the extracted array in the channel, `signoff sim signoff/cistemp.toml function --corner tt` gave error_pct = 1.6759 %, against 1.6387 % with the schematic array (the same command before the layout key was added). The wire estimates of cistemp_core (FORCE, VBP and VBC lines between blocks) are kept, because the extraction covers only the wiring inside the array.
 
