@@ -29,7 +29,9 @@ foreach point $temperatures {
 }
 
 # PARAMETERS
-set parameters [extract_parameters $env(SIGNOFF_DIR) $temperatures $jobs]
+# The bench runs the model in the wide range alone, so the zoomed range's terms are not measured, and
+# the noise spectra only at the corner's temperature.
+set parameters [extract_parameters $env(SIGNOFF_DIR) $temperatures $jobs {} [list $temperature]]
 
 # MODEL AND FIGURES
 set simulation [compile_model $env(SIGNOFF_DIR)]
@@ -56,7 +58,7 @@ run_model $simulation [file join $folder parameters.txt] $noise_record 0 [expr {
 if {[catch {rotation_noise [cistemp::post::read_record $noise_record] $rotations} averaged]} { fail $averaged }
 
 set own [dict get $parameters $temperature]
-foreach name {pnp_n pnp_re pnp_ikf ota_gain residue_wide residue_zoom} {
+foreach name {pnp_n pnp_re pnp_ikf ota_gain residue_wide} {
     puts [format "%s = %.6g" $name [dict get $own $name]]
 }
 puts [format "pnp_fit_uv = %.3f" [dict get $own fit_uv]]

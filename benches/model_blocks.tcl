@@ -126,26 +126,36 @@ proc noise_terms {phase_a phase_b} {
 # by temperature. The benches run in three stages, each stage's decks side by side: the unit currents,
 # capacitances and phase-A noise; then the pnp, the PGA and phase-B noise, which take their currents and
 # levels from the first; then the OTA at the PGA's phase-B level. JOBS, decks already written as pairs of
-# folder and description, run in the first stage beside them.
+# folder and description, run in the first stage beside them. The zoomed range's terms are measured only
+# at the temperatures in ZOOMED and the noise spectra only at those in NOISY; elsewhere those parameters
+# are written as unmeasured, and the model refuses to use them. Without a mismatch sample, unit 0 stands
+# for every unit (benches/model_units.inc).
 proc temperature_folder {directory temperature} {
     return [file join $directory t[string map {- m} $temperature]]
 }
 
-proc extract_parameters {directory temperatures {jobs {}}} {
+proc extract_parameters {directory temperatures {jobs {}} {zoomed {}} {noisy {}}} {
     global env
     set vdd $env(SIGNOFF_VDD)
-    set unit_names {current_all level_all}
-    for {set unit 0} {$unit < 8} {incr unit} { lappend unit_names current_$unit level_$unit }
+    set every_unit [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne {}}]
+    set unit_names {current_all level_all current_0 level_0}
+    if {$every_unit} {
+        for {set unit 1} {$unit < 8} {incr unit} { lappend unit_names current_$unit level_$unit }
+    }
+    foreach temperature $temperatures {
+        set zoom($temperature) [expr {$temperature in $zoomed}]
+        set spectra($temperature) [expr {$temperature in $noisy}]
+    }
 
     # unit currents into the site in the analog core, the capacitor array, and phase-A noise
     foreach temperature $temperatures {
         set folder [temperature_folder $directory $temperature]
         set common($temperature) [list ".temp $temperature" ".param vdd=$vdd"]
-        write_deck [file join $folder units] "cistemp unit currents into site 0 at $temperature C" $common($temperature) \
-            {spice/cistemp_core.spice benches/model_units.inc}
+        write_deck [file join $folder units] "cistemp unit currents into site 0 at $temperature C" \
+            [concat $common($temperature) [list ".param every_unit=$every_unit"]] {spice/cistemp_core.spice benches/model_units.inc}
         write_deck [file join $folder caps] "cistemp PGA capacitances at $temperature C" $common($temperature) \
             {benches/model_caps.inc}
-        write_phase [file join $folder noise_phase_a] 0 0 [list ".temp $temperature"]
+        write_phase [file join $folder noise_phase_a] 0 0 [list ".temp $temperature"] $spectra($temperature)
         lappend jobs [file join $folder units] "in the unit currents at $temperature C" \
             [file join $folder noise_phase_a] "in phase-A noise at $temperature C" \
             [file join $folder caps] "in the capacitances at $temperature C"
@@ -156,7 +166,13 @@ proc extract_parameters {directory temperatures {jobs {}}} {
     foreach temperature $temperatures {
         set folder [temperature_folder $directory $temperature]
         set units($temperature) [read_figures [file join $folder units run.log] $unit_names]
-        set noise_a($temperature) [read_phase [file join $folder noise_phase_a]]
+        if {!$every_unit} {
+            for {set unit 1} {$unit < 8} {incr unit} {
+                dict set units($temperature) current_$unit [dict get $units($temperature) current_0]
+                dict set units($temperature) level_$unit [dict get $units($temperature) level_0]
+            }
+        }
+        set noise_a($temperature) [read_phase [file join $folder noise_phase_a] $spectra($temperature)]
 
         # pnp site alone, at 0.8, 0.9, 1, 1.1 and 1.25 times each phase's current
         set currents($temperature) {}
@@ -182,7 +198,7 @@ proc extract_parameters {directory temperatures {jobs {}}} {
         set fractions(0) {1.0 0.8}
         set fractions(1) [lmap step {0.057 0.062} {expr {$ratio * exp(-$step / $thermal)}}]
         # The wide run of one unit, as the channel runs, goes on to settle the sense line.
-        foreach mode {0 1} {
+        foreach mode [expr {$zoom($temperature) ? {0 1} : {0}}] {
             foreach fraction $fractions($mode) index {0 1} {
                 set stop [expr {$mode == 0 && $index == 0 ? $::settled_end : $::conversion}]
                 write_deck [file join $folder pga_m${mode}_$index] "cistemp PGA at $temperature C, mode $mode, phase-B current $fraction units" \
@@ -191,7 +207,8 @@ proc extract_parameters {directory temperatures {jobs {}}} {
                 lappend jobs [file join $folder pga_m${mode}_$index] "in the PGA at $temperature C, mode $mode, step $index"
             }
         }
-        write_phase [file join $folder noise_phase_b] 1 [dict get $noise_a($temperature) sense_v] [list ".temp $temperature"]
+        write_phase [file join $folder noise_phase_b] 1 [dict get $noise_a($temperature) sense_v] [list ".temp $temperature"] \
+            $spectra($temperature)
         lappend jobs [file join $folder noise_phase_b] "in phase-B noise at $temperature C"
     }
     run_decks $jobs
@@ -199,7 +216,7 @@ proc extract_parameters {directory temperatures {jobs {}}} {
     set jobs {}
     foreach temperature $temperatures {
         set folder [temperature_folder $directory $temperature]
-        foreach mode {0 1} {
+        foreach mode [expr {$zoom($temperature) ? {0 1} : {0}}] {
             foreach index {0 1} {
                 set pga($temperature,$mode,$index) [read_figures [file join $folder pga_m${mode}_$index run.log] \
                     {vout_a vout_b sense_a sense_b sense_end vref_b offset_b}]
@@ -225,9 +242,10 @@ proc extract_parameters {directory temperatures {jobs {}}} {
         }
         set caps [read_figures [file join $folder caps run.log] {c1 c2_fixed c2_switched c_offset c_vg c_vg_zoom}]
         set ota [read_figures [file join $folder ota run.log] {ota_gain out_level}]
-        set noise_b [read_phase [file join $folder noise_phase_b]]
-        for {set mode 0} {$mode < 2} {incr mode} {
-            for {set index 0} {$index < 2} {incr index} { set runs($mode,$index) $pga($temperature,$mode,$index) }
+        set noise_b [read_phase [file join $folder noise_phase_b] $spectra($temperature)]
+        array unset runs
+        foreach mode [expr {$zoom($temperature) ? {0 1} : {0}}] {
+            foreach index {0 1} { set runs($mode,$index) $pga($temperature,$mode,$index) }
         }
         dict set result $temperature [combine_parameters $temperature $units($temperature) $points $caps $ota \
             $noise_a($temperature) $noise_b [array get runs]]
@@ -236,7 +254,8 @@ proc extract_parameters {directory temperatures {jobs {}}} {
 }
 
 # The model's parameters at one temperature from its block benches' figures. RUNS holds the PGA runs by
-# mode,index.
+# mode,index, the zoomed range's (mode 1) where they were run. The noise terms are taken where the phases
+# hold spectra. A term that was not measured is "unmeasured".
 proc combine_parameters {temperature units points caps ota noise_a noise_b runs} {
     global hold_a phase_b hold_b reset_open
     array set pga $runs
@@ -255,7 +274,12 @@ proc combine_parameters {temperature units points caps ota noise_a noise_b runs}
     dict set parameters ota_gain [dict get $ota ota_gain]
 
     # noise spectra and the virtual ground's leakage, each phase
-    set parameters [dict merge $parameters [noise_terms $noise_a $noise_b]]
+    if {[dict exists $noise_a spectrum]} {
+        set parameters [dict merge $parameters [noise_terms $noise_a $noise_b]]
+    } else {
+        dict set parameters noise_white unmeasured
+        dict set parameters noise_flicker unmeasured
+    }
     dict set parameters leakage_a [expr {1e-12 * [dict get $noise_a leakage_pa]}]
     dict set parameters leakage_b [expr {1e-12 * [dict get $noise_b leakage_pa]}]
 
@@ -265,13 +289,15 @@ proc combine_parameters {temperature units points caps ota noise_a noise_b runs}
 
     # PGA terms: the static gain with the OTA's finite gain, then what the transient adds
     set gain [dict get $parameters ota_gain]
-    dict set parameters offset_level [dict get $pga(1,0) offset_b]
+    foreach name {offset_level residue_zoom injection_zoom reset_zoom} { dict set parameters $name unmeasured }
+    if {[info exists pga(1,0)]} { dict set parameters offset_level [dict get $pga(1,0) offset_b] }
     foreach mode {0 1} name {wide zoom} {
+        if {![info exists pga($mode,0)]} continue
         set feedback [expr {[dict get $parameters c2_fixed] + ($mode ? 0.0 : [dict get $parameters c2_switched])}]
         set c_vg [dict get $parameters [expr {$mode ? "c_vg_zoom" : "c_vg"}]]
         set loop [expr {1.0 / (1.0 + $c_vg / ($gain * $feedback))}]
         set static [expr {[dict get $parameters c1] / $feedback * $loop}]
-        set offset [expr {$mode * [dict get $parameters c_offset] / $feedback * $loop * [dict get $parameters offset_level]}]
+        set offset [expr {$mode ? [dict get $parameters c_offset] / $feedback * $loop * [dict get $parameters offset_level] : 0.0}]
         set leak_ab [expr {([dict get $parameters leakage_a] * ($phase_b - $hold_a) + [dict get $parameters leakage_b] * ($hold_b - $phase_b)) / $feedback}]
         foreach index {0 1} {
             set reading($index) [expr {[dict get $pga($mode,$index) vout_b] - [dict get $pga($mode,$index) vout_a]}]
@@ -295,7 +321,10 @@ set parameter_names {temperature_c pnp_is pnp_n pnp_re pnp_ikf
 proc write_parameters {path parameters} {
     global parameter_names
     set file [open $path w]
-    foreach name $parameter_names { puts $file [format "%s %.12g" $name [dict get $parameters $name]] }
+    foreach name $parameter_names {
+        set value [dict get $parameters $name]
+        puts $file [expr {$value eq "unmeasured" ? "$name unmeasured" : [format "%s %.12g" $name $value]}]
+    }
     close $file
 }
 

@@ -1,6 +1,9 @@
 * Analog core with static controls and site 0 through a meter, for the unit currents of the model.
 * Every DEM pattern is one operating point: all units on (phase A), then each unit alone (phase B).
 * The reset is closed, so the PGA sits at its reset level and loads the sense line as in phase A.
+* The including deck sets every_unit. With 0, on a run without mismatch, unit 0 stands for every unit:
+* the units are the same devices, and the drawn array's extraction adds only capacitance, which a DC
+* operating point does not see.
 .include adc_load.inc
 
 .param vref_level=0.35
@@ -51,6 +54,7 @@ xadc out sample vdd adc adc_load
 
 * KLU takes about three quarters of Sparse's time over the nine operating points' gmin steps.
 .option klu
+.csparam every_unit={every_unit}
 
 .control
 op
@@ -70,6 +74,7 @@ op
 let current_0 = i(vmeter)
 let level_0 = v(e0)
 print current_0 level_0
+if every_unit
 alter ven0 dc = 0
 alter ven1 dc = $supply
 op
@@ -112,4 +117,5 @@ op
 let current_7 = i(vmeter)
 let level_7 = v(e0)
 print current_7 level_7
+end
 .endc

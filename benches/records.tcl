@@ -14,11 +14,12 @@ require_environment
 set directory $env(SIGNOFF_DIR)
 set simulation [compile_model $directory]
 
-# The model's record of one rotation at each of TEMPERATURES, each from the parameters of its own block
-# benches in DIRECTORY/NAME, appended to RECORD in order.
+# The model's record of one rotation at each of TEMPERATURES in MODE, each from the parameters of its own
+# block benches in DIRECTORY/NAME, appended to RECORD in order. The zoomed range's terms are measured for
+# the zoomed records alone, and no noise spectra.
 proc model_points {name temperatures mode record} {
     global directory simulation
-    set parameters [extract_parameters [file join $directory $name] $temperatures]
+    set parameters [extract_parameters [file join $directory $name] $temperatures {} [expr {$mode ? $temperatures : {}}] {}]
     foreach temperature $temperatures {
         set folder [temperature_folder [file join $directory $name] $temperature]
         write_parameters [file join $folder parameters.txt] [dict get $parameters $temperature]
@@ -68,7 +69,7 @@ if {$env(SIGNOFF_SEED) eq {}} {
 } else {
     # DEM RUNNING AND STOPPED
     set rotations 2000
-    set parameters [dict get [extract_parameters [file join $directory blocks] 27] 27]
+    set parameters [dict get [extract_parameters [file join $directory blocks] 27 {} {} 27] 27]
     set parameter_file [file join $directory parameters.txt]
     write_parameters $parameter_file $parameters
     foreach state {running stopped} hold {0 1} {

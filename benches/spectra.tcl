@@ -12,15 +12,16 @@ proc run_phase {phase_b sense_a {prefix {}} {lines {}}} {
     return [read_phase $folder]
 }
 
-proc write_phase {folder phase_b sense_a lines} {
+# With SPECTRA 0 the deck gives the levels and the leakage alone, and no spectrum.
+proc write_phase {folder phase_b sense_a lines {spectra 1}} {
     global env
     write_deck $folder "cistemp noise, phase [expr {$phase_b ? "B" : "A"}]" \
-        [concat $lines [list ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0 sense_a=$sense_a"]] \
+        [concat $lines [list ".param vdd=$env(SIGNOFF_VDD) phase_b=$phase_b mode=0 sense_a=$sense_a spectra=$spectra"]] \
         {spice/cistemp_core.spice benches/noise.inc benches/noise.ctl}
 }
 
-# The levels and the spectrum of a phase's run in FOLDER.
-proc read_phase {folder} {
+# The levels and, with SPECTRA 1, the spectrum of a phase's run in FOLDER.
+proc read_phase {folder {spectra 1}} {
     set file [open [file join $folder run.log]]
     set log [read $file]
     close $file
@@ -31,7 +32,7 @@ proc read_phase {folder} {
         }
         dict set levels $level $value
     }
-    dict set levels spectrum [read_spectrum [file join $folder spectrum_adc.txt]]
+    if {$spectra} { dict set levels spectrum [read_spectrum [file join $folder spectrum_adc.txt]] }
     return $levels
 }
 

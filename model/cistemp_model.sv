@@ -35,6 +35,8 @@ module cistemp_model (
   real noise_white;                           // rms of each ADC sample
   real noise_flicker;                         // K of the output's K/f spectrum, V^2
   integer seed;
+  logic   zoom_measured;                      // the zoomed range's terms came from their bench
+  logic   noise_measured;                     // the noise terms came from their spectra
 
   // STATE
   real    emitter;
@@ -129,19 +131,37 @@ module cistemp_model (
 
   // PARAMETER FILE
   // One "name value" a line, in this order, from +params=FILE; lines starting with # are skipped.
-  // +noise=1 adds the noise sources, +seed=N seeds them.
+  // The zoomed range's terms and the noise terms may read "unmeasured" where their benches did not run;
+  // the model then refuses the zoomed range or the noise. +noise=1 adds the noise sources, +seed=N seeds
+  // them.
   integer parameter_file;
 
-  task automatic take(input string expected, output real value);
-    string line, name;
+  task automatic take_term(input string expected, output real value, output logic measured);
+    string line, name, text;
     integer count;
     line = "#";
     while (line.len() == 0 || line.substr(0, 0) == "#" || line == "\n") begin
       if ($fgets(line, parameter_file) == 0) $fatal(1, "cistemp_model: parameter %s is missing", expected);
     end
-    count = $sscanf(line, "%s %f", name, value);
+    count = $sscanf(line, "%s %s", name, text);
     if (count != 2 || name != expected)
       $fatal(1, "cistemp_model: expected parameter %s, found '%s'", expected, line);
+    measured = (text != "unmeasured");
+    value = 0.0;
+    if (measured && $sscanf(line, "%s %f", name, value) != 2)
+      $fatal(1, "cistemp_model: parameter %s is not a number in '%s'", expected, line);
+  endtask
+
+  task automatic take(input string expected, output real value);
+    logic measured;
+    take_term(expected, value, measured);
+    if (!measured) $fatal(1, "cistemp_model: parameter %s must be measured", expected);
+  endtask
+
+  task automatic take_optional(input string expected, output real value, inout logic measured);
+    logic this_one;
+    take_term(expected, value, this_one);
+    measured &= this_one;
   endtask
 
   task automatic read_parameters();
@@ -172,17 +192,19 @@ module cistemp_model (
     take("c_vg_zoom",       c_vg_zoom);
     take("ota_gain",        ota_gain);
     take("residue_wide",    residue[0]);
-    take("residue_zoom",    residue[1]);
+    zoom_measured  = 1'b1;
+    noise_measured = 1'b1;
+    take_optional("residue_zoom", residue[1], zoom_measured);
     take("sense_residue",   sense_residue);
     take("injection_wide",  injection[0]);
-    take("injection_zoom",  injection[1]);
+    take_optional("injection_zoom", injection[1], zoom_measured);
     take("reset_wide",      reset_level[0]);
-    take("reset_zoom",      reset_level[1]);
-    take("offset_level",    offset_level);
+    take_optional("reset_zoom", reset_level[1], zoom_measured);
+    take_optional("offset_level", offset_level, zoom_measured);
     take("leakage_a",       leakage_a);
     take("leakage_b",       leakage_b);
-    take("noise_white",     noise_white);
-    take("noise_flicker",   noise_flicker);
+    take_optional("noise_white", noise_white, noise_measured);
+    take_optional("noise_flicker", noise_flicker, noise_measured);
     while ($fgets(rest, parameter_file) != 0)
       if (rest.len() > 1 && rest.substr(0, 0) != "#") $fatal(1, "cistemp_model: %s has more than its parameters", path);
     $fclose(parameter_file);
@@ -193,6 +215,7 @@ module cistemp_model (
   initial begin
     read_parameters();
     noisy = $test$plusargs("noise=1");
+    if (noisy && !noise_measured) $fatal(1, "cistemp_model: +noise=1 with noise terms that were not measured");
     for (int index = 0; index < FLICKER_POLES; index++)
       pole_state[index] = noisy ? $sqrt(noise_flicker * $ln(10.0) / 2.0) * gaussian() : 0.0;
     pole_time   = 0.0;
@@ -221,6 +244,7 @@ module cistemp_model (
 
   // The ADC tracks OUT while SAMPLE is high and holds it, with the noise of that instant, when it falls.
   always @(en or rst or off or gain or sel or sample) if (ready) begin
+    if (gain === 1'b1 && !zoom_measured) $fatal(1, "cistemp_model: the zoomed range with terms that were not measured");
     advance();
     emitter = emitter_level(en);
     if (rst) begin

@@ -86,7 +86,7 @@ test noise-terms-grids {spectra on different frequencies fail} -body {
 # PARAMETER FILE
 # The model must refuse a file with a missing, renamed or extra parameter.
 file delete -force [file join $root build tests model]
-proc model_run {parameters} {
+proc model_run {parameters {options {}}} {
     set directory [file join $::root build tests model]
     file mkdir $directory
     set simulation [file join $directory model.vvp]
@@ -97,7 +97,7 @@ proc model_run {parameters} {
     set file [open $path w]
     puts -nonewline $file $parameters
     close $file
-    set status [catch {exec vvp -n $simulation +params=$path +record=[file join $directory record.txt] +conversions=8 +skip=2 2>@1} output]
+    set status [catch {exec vvp -n $simulation +params=$path +record=[file join $directory record.txt] +conversions=8 +skip=2 {*}$options 2>@1} output]
     return [expr {$status || [regexp -nocase {fatal} $output] ? "refused" : "read"}]
 }
 set ideal_parameters [read [open [file join $root tests cases model_ideal_27c.params]]]
@@ -115,4 +115,16 @@ test model-parameters-extra {a file with one parameter too many is refused} -bod
 } -result refused
 test model-parameters-garbled {a value that is not a number is refused} -body {
     model_run [string map {"ota_gain 1e12" "ota_gain high"} $ideal_parameters]
+} -result refused
+test model-parameters-zoom-unmeasured {zoomed terms written as unmeasured serve the wide range} -body {
+    model_run [string map {"residue_zoom 0" "residue_zoom unmeasured"} $ideal_parameters]
+} -result read
+test model-parameters-zoom-refused {the zoomed range is refused when one of its terms is unmeasured} -body {
+    model_run [string map {"offset_level 0.35" "offset_level unmeasured"} $ideal_parameters] +mode=1
+} -result refused
+test model-parameters-noise-refused {noise is refused when its terms are unmeasured} -body {
+    model_run [string map {"noise_white 0" "noise_white unmeasured"} $ideal_parameters] +noise=1
+} -result refused
+test model-parameters-required {a term that every run needs may not be unmeasured} -body {
+    model_run [string map {"sense_residue 0" "sense_residue unmeasured"} $ideal_parameters]
 } -result refused

@@ -159,7 +159,7 @@ The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 
 | | cistemp, wide range (simulated) | First reference, BJT sensors (measured) | Second reference, BJT sensor (measured) |
 |---|---|---|---|
 | Range | -40 to 125 °C | -40 to 100 °C | -20 to 80 °C |
-| Accuracy | ±0.20 °C after a two-point trim, worst corner, at eight temperatures (±0.23 °C in the model's 5 °C steps of commit 64357f9, doc/records.md) | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
+| Accuracy | ±0.20 °C after a two-point trim, worst corner, at eight temperatures (±0.20 °C in the model's 5 °C steps of commit 3f0bae2, doc/records.md) | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
 | Spread before trim, 3σ | ±0.20 °C, one rotation averaged (σ 0.066 °C of 30 mismatch samples); ±5.3 °C with the DEM stopped | ±0.7 °C in the spatial domain | — |
 | Noise | 0.28 °C rms a conversion, 0.097 °C rms a rotation, worst corner | ±1 °C (3σ) in the temporal domain | 0.04 °C resolution |
 | Energy | 4.0 nJ a conversion, 32 nJ a rotation (110.1 uA at 1.8 V, 20 us and 160 us), without the ADC | — | 8.3 uW for 400 ms, without the ADC |
