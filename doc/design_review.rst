@@ -182,12 +182,12 @@ The landing of commit f3176e1 was read by a reviewer who had no part in it, with
      - model.agreement_c compared the model with the transistors at the very temperature where its PGA terms were fitted, so only the unit currents and the pnp fit could differ (0.004 to 0.007 C). With ss_cold's process and supply the model read 0.19 C high at 125 C, where no row looked.
      - the model row could not fail, and the records at the hot end leaned on a model off by twice the limit
      - The model bench runs the block benches and the whole channel at -40 C, the corner's own temperature and 125 C, and the row takes the largest difference. That made the row fail at once: 0.161 C at ss_cold's 125 C. The PGA bench now runs in the analog core with the real units and their drive, the sequencer's 2 ns edges and reltol 1e-5. The model carries the sense line's residue at the phase-B hold, 4.6e-4 of the step at that point, as a term measured in the same bench. Worst difference 0.0118 C over the seven points (doc/notes/model_pga_bench.md, doc/model.md).
-     - Row model_agreement at every corner over the three temperatures (signoff sim of the model bench on the working tree of 3f0bae2; the CI run in the README).
+     - Row model_agreement at every corner over the three temperatures (signoff sim of the model bench on the working tree of 3f0bae2, and the CI run of e32dcaf: 0.0114, 0.0118 and 0.0082 C).
    * - R20
      - The fault that should move a figure of the model (sense gates on the force line) moved only the transistors; none of the model's parameters moved. dem_ratio sees output resistance, leakage and extracted capacitance, never mismatch, and nothing said so.
      - a fault and a row that showed less than they claimed
      - A second circuit fault, fc_degeneration_half, draws the OTA's fold degeneration R4 and R5 at half length. It reaches the model through its noise decks: on a patched copy the model's own averaged noise read 0.1399 C at ff_hot against 0.12 C, and its agreement stayed at 0.0095 C. mux_sense_on_force is kept on model_agreement. The datasheet and doc/notes/dem_layout.md state dem_ratio's reach, and the common-centroid cancellation as a property of the placement.
-     - Faults fc_degeneration_half (spec:noise_averaged_model) and mux_sense_on_force (spec:model_agreement) in signoff/cistemp.toml.
+     - Faults fc_degeneration_half (spec:noise_averaged_model) and mux_sense_on_force (spec:model_agreement) in signoff/cistemp.toml, both caught in the CI run of e32dcaf (0.1399 C at ff_hot for the first).
 
 Review of the settling fix
 --------------------------

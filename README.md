@@ -52,7 +52,7 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner and temperature, and the agreement row compares it with the whole channel at -40 C, the corner's own temperature and 125 C; the sequencer rows come from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met are listed in signoff/pending.
 
 <!-- results begin -->
-Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit c975793 (.ci/run on a clean clone, 2026-12-21, SIGNOFF PASS; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit e32dcaf (.ci/run on a clean clone, 2026-12-21, SIGNOFF PASS; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit c9
 | Phase margin of the V-to-I loop | at least 60 | 108.02 | deg | ss_cold | 108.02 | 108.99 | met on the schematic |
 | Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | deg | ff_hot | 68.899 | 74.849 | met on the schematic |
 | Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | us | ss_cold | 3.435 | 5.5956 | met on the schematic |
-| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0509 | °C | ff_hot | 0.0043 | 0.0509 | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0118 | °C | ss_cold | 0.0082 | 0.0118 | met on the schematic |
 | Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -91,30 +91,31 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit c9
 
 ## Open items
 
-Every row of the specification is built and met (CI run of commit c975793, SIGNOFF PASS on both configurations). Settling, the last row to close, reads 0.027 C at ss, 1.6 V and -40 C against 0.05 C. Its residue was the PGA's slow phase-B mode at gain 48, which scales with every R and C of the path, not COFF's drive failing to follow r_e (doc/notes/pga_gain48_settling.md gives the runs that ruled that out). The VG and OUT loads that only the gain-12 and reset loops need now float at gain 48, and RO was rebalanced.
+Every row of the specification is built and met (CI run of commit e32dcaf, SIGNOFF PASS on both configurations). Settling, the last row to close, reads 0.027 C at ss, 1.6 V and -40 C against 0.05 C. Its residue was the PGA's slow phase-B mode at gain 48, which scales with every R and C of the path, not COFF's drive failing to follow r_e (doc/notes/pga_gain48_settling.md gives the runs that ruled that out). The VG and OUT loads that only the gain-12 and reset loops need now float at gain 48, and RO was rebalanced.
 
 Open items stand in signoff/pending, which `make check` prints:
 
 - At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.58 to 0.83 mV short (-0.27 to -0.39 C, doc/crossings.md). The emitter's own pole there is 1.19 us, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
 - One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md). The bench now runs on KLU, because Sparse was found to lose precision in its AC solves (doc/notes/loops_operating_point.md); whether that was the cause of the recorded move was not checked.
 - The PGA capacitor array (cistemp_pgacap) is not drawn yet. Its locked limits are in the project, and its row is not run until it is drawn.
-- The CI run of commit c975793 took 9,295 s of CPU against the 9,000 s aim, and 24 min 47 s on 8 cores against 30 min (see Run time).
+- The CI run of commit e32dcaf took 11,180 s of CPU against the 9,000 s aim, and 26 min 39 s on 8 cores against 30 min (see Run time). The model bench's three temperatures and its second planted fault added to the 9,295 s of commit c975793.
 - A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget. Beside the old bench in the same conditions it takes 0.67 of the time (doc/notes/channel_clock_breakpoints.md).
 
-The model's agreement with the transistors rose from 0.004 to 0.007 C to 0.007 to 0.049 C with the circuit changes of the settling fix, still within its 0.1 C row. The cause has not been found (doc/model.md). With the clock change of this release it reads 0.004 to 0.051 C (CI run of c975793).
+The model's agreement row now compares the model with the whole channel at -40 C, at each corner's own temperature and at 125 C, each temperature with parameters from its own block benches (review finding R19). Its first run failed by 0.161 C at 125 C with ss_cold's process and supply, where gain 12 settles short. The PGA bench now runs in the real analog core with the sequencer's edges and a tight tolerance, and the model carries the sense line's residue at the phase-B hold, measured in that bench. The row reads 0.0114, 0.0118 and 0.0082 C at tt, ss_cold and ff_hot (CI run of e32dcaf), and the model's records lie within 0.018 C of the transistors' wide bench at its eight temperatures (doc/model.md, doc/notes/model_pga_bench.md). A second planted fault, fc_degeneration_half, moves the model's own averaged noise through its noise decks (R20). For the earlier rise of the agreement to 0.049 C, which had no cause (R23), two faults of the old PGA bench as large as the rise were found and fixed, and MLO was ruled out; the commits of the rise were not rerun.
 
 ## Run time
 
 <!-- time begin -->
-| Run | b4334b5 | This release | Aim |
+| Run | c975793 | This release | Aim |
 |---|---|---|---|
-| the whole CI, .ci/run on a clean clone, 8 cores | 33 min 59 s, 12,810 s of CPU | 24 min 47 s, 9,295 s of CPU (commit c975793) | 30 min, 9,000 s |
-| one whole-channel run (function deck at tt), the two side by side with two other decks on an otherwise idle machine | 165 s of one core | 110 s of one core | 60 s |
-| loop bench, a corner (`signoff sim`, other simulations on the machine) | 543 to 668 s | 136 to 164 s | |
-| OTA gain bench, a corner at both supplies (`signoff sim`, other simulations on the machine) | 274 to 299 s | 102 to 110 s | |
-| longest jobs of the CI run (wall) | wide 821 to 857 s a corner, loops 480 to 562 s | wide 507 to 539 s a corner, zoom 350 to 407 s, supply 238 to 262 s, model 212 to 232 s, flow 216 s | |
+| the whole CI, .ci/run on a clean clone, 8 cores | 24 min 47 s, 9,295 s of CPU | 26 min 39 s, 11,180 s of CPU (commit e32dcaf) | 30 min, 9,000 s |
+| model bench, a corner, in the CI run (wall) | 212 to 232 s, at the corner's temperature | 257 to 405 s, at -40 C, the corner's temperature and 125 C | |
+| model bench, the three corners side by side (`signoff sim`, otherwise idle machine) | | 986 s of CPU (tt 398 s, ss_cold 283 s, ff_hot 305 s), 4 min 13 s | |
+| faults of the CI run (wall) | 287 s, three faults, one of them on a model row | 328 s, four faults, two of them on model rows | |
+| one whole-channel run (function deck at tt), side by side with two other decks on an otherwise idle machine | 110 s of one core | unchanged | 60 s |
+| longest jobs of the CI run (wall) | wide 507 to 539 s a corner, zoom 350 to 407 s, supply 238 to 262 s, model 212 to 232 s, flow 216 s | wide 485 to 521 s, model 257 to 405 s, zoom 342 to 374 s, supply 259 to 280 s, flow 235 s | |
 
-The b4334b5 CI figures are from a clean-clone run on this machine before this release. A rerun of it here the same day, with other simulations beside it, took 1 h 5 min 52 s and 18,037 s of CPU. CPU time is not a steady unit on this machine: the new function deck took 64 s of CPU alone at one hour and 128 s alone at another, so two builds are compared only side by side. The cuts are in doc/notes: the clock's breakpoints (channel_clock_breakpoints.md), one operating point for the loop bench (loops_operating_point.md) and for the OTA gain bench (fc_gain_operating_point.md), KLU for the model's unit currents and the noise decks' level operating points (model_units_operating_points.md), a 66 us current deck (current_bench_length.md), and a bench's points side by side (bench_points_side_by_side.md). The CI run of c975793 meets the 30-minute aim and misses 9,000 s of CPU by 3 %, so it stands in signoff/pending. A CI run of 291b112 an hour earlier, in which each bench ran all its points at once, took 26 min 59 s and 10,467 s. `make records` took about 40 minutes of wall time on 3 cores (commit 64357f9).
+The model bench now runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner. The first CI run of this release, on commit 552fff7, took 31 min 44 s and 13,363 s of CPU. The bench then measured every term at every temperature. It now measures the zoomed range's terms and the noise spectra only where the model uses them, and solves unit 0 for every unit on a run without mismatch (commit e32dcaf). The unchanged wide bench took 609 to 628 s a corner in the run of 552fff7 and 485 to 521 s in the run of e32dcaf, so part of the difference between the two runs is the machine's hour. CPU time is not a steady unit on this machine: a whole-channel run took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The CI run of e32dcaf meets the 30-minute aim and misses 9,000 s of CPU by 24 %, which stands in signoff/pending. `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each, with other one-off runs beside it in its first quarter hour).
 <!-- time end -->
 
 ## Layout of the repository

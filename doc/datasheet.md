@@ -114,6 +114,8 @@ Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 
 | Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | — |  | tt | RTL in ngspice through d_cosim, kit cells | met on the schematic |
 <!-- spec end -->
 
+The model agreement row above is from the CI run of commit 35be418, when it compared the model with the transistors at each corner's own temperature alone. It now compares them at −40 °C, the corner's own temperature and 125 °C, and the CI run of commit e32dcaf reads 0.0114, 0.0118 and 0.0082 °C at tt, ss_cold and ff_hot (README; doc/model.md). Every other row of the CI run of commit e32dcaf is equal, to the printed digits, to the same row of the CI run of commit c975793, on the same netlists. The table above was not regenerated from either, because its schematic column needs a run of every block from its schematic, which was not made.
+
 The DEM array's own row is the ratio of the eight units together to eight times one unit, with FORCE and DUMP loaded by pnp sites. signoff/cistemp_demarray.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen. The run has no mismatch, so the row sees the units' output resistance, leakage and the extracted capacitance on the steering edges, and never mismatch. That a linear gradient along the row cancels in each unit is a property of the mirrored placement (doc/notes/dem_layout.md), not a simulated figure.
 
 | Row | Limit | Extracted (CI run of 35be418) | Schematic (`signoff sim signoff/cistemp_demarray.toml demarray --schematic --corner tt,ss_cold,ff_hot`, commit 35be418) | Where |
@@ -142,7 +144,9 @@ The drawn DEM unit array (layout/cistemp_demarray.tcl), with its dummies and tap
 
 ![DEM unit array](cistemp_demarray.png)
 
-The plots are made by `make plots` (tools/datasheet_plots.py) from a sign-off run and the records run of doc/records.md. The settling plot is from the CI run of commit 35be418. The reading, trim-error and noise plots are still from the CI run of commit 44f451a and the records of commit 64357f9, before the PGA's loads were switched and the bias amplifier's degeneration was halved, and were not remade.
+The plots are made by `make plots` (tools/datasheet_plots.py) from a sign-off run and the records run of doc/records.md: here the CI run of commit e32dcaf and the records of commit 3f0bae2. The settling plot came out byte for byte as it was from the CI run of commit 35be418.
+
+The model's lines and the transistors' points differ by at most 0.0124 °C (tt), 0.0175 °C (ss_cold) and 0.0082 °C (ff_hot) at the transistors' eight temperatures of the wide range, before trim (records of commit 3f0bae2 against the wide bench of the CI run of commit e32dcaf; doc/model.md gives every point). After the two-point trim the model's records give 0.178 to 0.200 °C in 5 °C steps, and the transistors 0.170 to 0.193 °C at their eight temperatures.
 
 ## Not met
 

@@ -14,7 +14,7 @@ The emitter level solves V_E = V_BE(I), with
 
 V_BE(I) = n V_t ln(I / I_S) + n V_t ln(q_b) + I r_E,  q_b = (1 + √(1 + 4 I / I_KF)) / 2
 
-The sense line carries no current, so it settles to V_E. In phase A it is settled at the holds. In phase B, at the hot end, it is not: at its hold it still lies a part ρ_B of the step above V_E,
+The sense line carries no current, so it settles to V_E. In phase A it is settled at the holds (a conversion ahead of the measured one in the PGA bench, which brings the line up from a phase B as in a record, moved the step by under 1 µV; doc/notes/model_pga_bench.md). In phase B, at the hot end, it is not: at its hold it still lies a part ρ_B of the step above V_E,
 
 V_S = V_E + ρ_B · (V_S0 − V_E)  in phase B.
 
@@ -31,15 +31,17 @@ Each ADC sample gets white noise of rms σ_w and flicker noise from 19 first-ord
 | Parameter | Bench (in `benches/`) | How |
 |---|---|---|
 | I_S, n, r_E, I_KF | pnp site alone (written by `model_blocks.tcl`) | Least-squares fit of V_BE at 0.8 to 1.25 times each phase's current, for each I_KF on a grid |
-| I_k, V_1, s | `model_units.inc` | Analog core with static controls, site 0 through a meter, every unit alone and all on |
+| I_k, V_1, s | `model_units.inc` | Analog core with static controls, site 0 through a meter, all units on and each unit alone; without a mismatch sample, unit 0 alone stands for every unit |
 | C_1, C_2, C_OFF, C_VG in each range | `model_caps.inc` | Capacitor array at 100 kHz, each node driven against the held virtual ground, the VG load's plate on VSS and then floating |
 | A_0 | `model_ota.inc` | OTA open loop at 0.1 Hz with OUT at the phase-B level of the wide range |
 | ε, Q_inj, V_R, V_OFF, ρ_B | `model_pga.inc` | Analog core (bias, DEM array and drive, mux, PGA) and site in one conversion with the sequencer's timing and 2 ns edges, at two phase-B currents a range, reltol 1e-5; the wide run of one unit goes on to 40 us for ρ_B |
-| I_leak, σ_w, K | `noise.inc`, `noise.ctl` | The noise bench's own decks at the corner's temperature |
+| I_leak, σ_w, K | `noise.inc`, `noise.ctl` | The noise bench's own decks at the same temperature; σ_w and K only where the model runs with noise |
 
 In the PGA bench the force line carries the DEM array's own units, every unit in phase A and unit 0 alone in phase B, with the array's steering drive. A bench source takes (1 − fraction) of the unit current measured by the units bench off the site in phase B, which gives each range its two steps (fraction 1 and 0.8 in the wide range). Their slope against the sense line's own level at the holds gives ε, and their intercept gives Q_inj once the offset and the leakage between the holds are taken off. In the zoomed range the steps are 57 and 62 mV, which keeps OUT in its span at any temperature. The wide run of one unit, which is what the channel does, holds its controls to 40 us. There the sense line is settled (15 of its 1.37 us time constant at ss, 1.6 V, 125 C with res and cap high), and ρ_B = (V_S,hold − V_S,40us) / (V_S,A − V_S,40us). ρ_B is taken from the wide range in both ranges. The bench runs at reltol 1e-5, because at ngspice's default of 1e-3 its step was 61 uV off at ff, 2.0 V, 125 C (doc/notes/model_pga_bench.md).
 
 The block benches run at each temperature the bench needs, in three stages whose decks run side by side: the unit currents, capacitances and phase-A noise; then the pnp, the PGA and phase-B noise, which take their currents and levels from the first; then the OTA at the PGA's phase-B level.
+
+A term is measured only where the model uses it. The `model` bench runs the wide range alone, so it measures no zoomed-range term (ε, Q_inj and V_R of the zoomed range, and V_OFF), and it takes the noise spectra only at the corner's own temperature; `make records` measures the zoomed terms for its zoomed records. Such a term is written as `unmeasured` in the parameter file, and the model stops with an error if the zoomed range or the noise is asked of it without its terms. Without a mismatch sample, the units are the same devices and the drawn array's extraction adds only capacitance, so the units bench solves all units on and unit 0 alone, and unit 0's current stands for every unit; on a mismatch sample it solves each unit. At 125 °C with ss_cold's process and supply the eight units' currents were equal to ten digits when each was solved. With these three cuts the bench gave the same figures at the three corners to the printed digits (`signoff sim` on the working tree of commit e32dcaf before it was committed, against the runs of the table below), and its CPU time fell from 455, 312 and 333 s to 398, 283 and 305 s at tt, ss_cold and ff_hot.
 
 The white noise of a sample is the integral of what is left of the mean of the two phases' spectra once K/f is taken off, weighted by the CDS transfer. K is the median of S²f between 0.1 and 10 Hz.
 
@@ -59,7 +61,7 @@ The nine points of the three corners are seven runs, because the own temperature
 | ff_hot (ff, 2.0 V, res and cap low) | −40 °C | −36.5938 | −36.5967 | −0.0029 |
 | ff_hot | 125 °C, own | 133.6241 | 133.6323 | +0.0082 |
 
-The averaged noise of the model reads 0.0745, 0.0584 and 0.0965 °C at tt, ss_cold and ff_hot in the same runs, and the pnp fit's worst error is 1.8 to 2.8 µV.
+The averaged noise of the model reads 0.0745, 0.0584 and 0.0965 °C at tt, ss_cold and ff_hot in the same runs, and the pnp fit's worst error is 1.8 to 2.8 µV. The CI run of commit e32dcaf gives the same seven differences and the same noise figures to the printed digits.
 
 The sense line's residue ρ_B is 4.6e-4 with ss_cold's process and supply at 125 °C, 8.2e-5 at tt and 125 °C, and under 5e-6 at every other point. Without it the model read 0.16 to 0.20 °C high at ss_cold's 125 °C (attempts 0 and 1a of the note).
 
@@ -81,7 +83,7 @@ The CI run of commit 35be418 read 0.0070, 0.0306 and 0.0489 °C at tt, ss_cold a
 
 ## Away from the three temperatures
 
-`make records` runs the model at each corner's process and supply every 5 °C, each temperature with its own block benches (doc/records.md, run on commit 3f0bae2). The wide bench of the transistors reads eight temperatures at each corner. Against the wide bench of the CI run of commit c975793, whose netlists, channel deck and wide bench are those of 3f0bae2, the model's untrimmed reading lies within 0.0175 °C of the transistors' at every one of the 24 points:
+`make records` runs the model at each corner's process and supply every 5 °C, each temperature with its own block benches (doc/records.md, run on commit 3f0bae2). The records were not rerun after the cuts of commit e32dcaf: those cuts leave every wide-range term as it was (the bench's figures above are equal to the printed digits), the zoomed records measure their own terms as before, and the mismatch records solve each unit as before. The wide bench of the transistors reads eight temperatures at each corner. Against the wide bench of the CI run of commit e32dcaf (the CI run of commit c975793, on the same netlists, gives the same figures), the model's untrimmed reading lies within 0.0175 °C of the transistors' at every one of the 24 points:
 
 | Corner | −40 | −20 | 0 | 25 | 50 | 85 | 105 | 125 °C | Largest |
 |---|---|---|---|---|---|---|---|---|---|
