@@ -115,7 +115,7 @@ The model's agreement row now compares the model with the whole channel at -40 C
 | one whole-channel run (function deck at tt), side by side with two other decks on an otherwise idle machine | 110 s of one core | unchanged | 60 s |
 | longest jobs of the CI run (wall) | wide 507 to 539 s a corner, zoom 350 to 407 s, supply 238 to 262 s, model 212 to 232 s, flow 216 s | wide 485 to 521 s, model 257 to 405 s, zoom 342 to 374 s, supply 259 to 280 s, flow 235 s | |
 
-The model bench now runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner. The first CI run of this release, on commit 552fff7, took 31 min 44 s and 13,363 s of CPU. The bench then measured every term at every temperature. It now measures the zoomed range's terms and the noise spectra only where the model uses them, and solves unit 0 for every unit on a run without mismatch (commit e32dcaf). The unchanged wide bench took 609 to 628 s a corner in the run of 552fff7 and 485 to 521 s in the run of e32dcaf, so part of the difference between the two runs is the machine's hour. CPU time is not a steady unit on this machine: a whole-channel run took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The CI run of e32dcaf meets the 30-minute aim and misses 9,000 s of CPU by 24 %, which stands in signoff/pending. `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each, with other one-off runs beside it in its first quarter hour).
+The model bench now runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner. The first CI run of this release, on commit 552fff7, took 31 min 44 s and 13,363 s of CPU. The bench then measured every term at every temperature. It now measures the zoomed range's terms and the noise spectra only where the model uses them, and solves unit 0 for every unit on a run without mismatch (commit e32dcaf; doc/notes/model_bench_cost.md). The unchanged wide bench took 609 to 628 s a corner in the run of 552fff7 and 485 to 521 s in the run of e32dcaf, so part of the difference between the two runs is the machine's hour. CPU time is not a steady unit on this machine: a whole-channel run took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The CI run of e32dcaf meets the 30-minute aim and misses 9,000 s of CPU by 24 %, which stands in signoff/pending. `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each, with other one-off runs beside it in its first quarter hour).
 <!-- time end -->
 
 ## Layout of the repository
