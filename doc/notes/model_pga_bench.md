@@ -21,7 +21,7 @@ Attempt 2 is what is committed. Its seven points are in doc/model.md.
 
 1. The model took the sense line at its settled level at the phase-B hold. It is not settled there at the hot end with slow passives. In the PGA bench of attempt 2 at ss, 1.6 V and 125 C, the sense line decays with 1.37 us once phase B starts. That figure comes from the one-unit wide run's waveform between 12 and 19.5 us, written out from a copy of its deck. At the hold, 9.5 us after the step, the line still lies 33.5 uV above its level at 40 us. That is 4.6e-4 of the 72.4 mV step, 0.40 mV at OUT or 0.19 C. The old bench measured its residue ε against the sense line's level at the hold, so no parameter carried this. With the bench's own current sources the line lay 11.6 uV above the units bench's settled emitter level at the hold, because the force line lacked the units' capacitance and steering edges. With the real units it lay 37.2 uV above its level at 40 us (attempt 1a, 5 ns edges).
    Fix: the PGA bench runs in cistemp_core with every unit on in phase A and unit 0 alone in phase B, as the sequencer drives them. Its one-unit wide run goes on to 40 us with the controls held, and the model takes sense_residue = (sense_b - sense_end) / (sense_a - sense_end). In phase B it multiplies the sensed step by (1 - sense_residue). The second step of each range still comes from a bench source, which takes (1 - fraction) units off the site in phase B.
-2. The PGA bench at ngspice's default tolerance was off by more than the row can spare at ff. At ff, 2.0 V and 125 C, the measured conversion of a two-conversion copy read its one-unit step as 0.8746340 V at reltol 1e-3, 0.8746948 V at 1e-4 and 0.8747009 V at 1e-5. The 1e-3 figure is 61 uV low, 0.028 C. The whole channel, at its own default tolerance, read 0.87469 V (record.txt of attempt 2). The previous issue checked the channel against reltol 1e-4 runs (doc/notes/channel_clock_breakpoints.md). The bench now runs at reltol 1e-5. The two-conversion copy, 60 us long, took 23.9 s of CPU at 1e-5 and 18.2 s at 1e-3.
+2. The PGA bench at ngspice's default tolerance was off by more than the row can spare at ff. At ff, 2.0 V and 125 C, the measured conversion of a two-conversion copy read its one-unit step as 0.8746340 V at reltol 1e-3, 0.8746948 V at 1e-4 and 0.8747009 V at 1e-5. The 1e-3 figure is 61 uV low, 0.028 C. The whole channel, at its own default tolerance, read 0.87469 V (record.txt of attempt 2). The channel itself was checked against reltol 1e-4 runs when its clock was changed (doc/notes/channel_clock_breakpoints.md). The bench now runs at reltol 1e-5. The two-conversion copy, 60 us long, took 23.9 s of CPU at 1e-5 and 18.2 s at 1e-3.
 3. The controls' edges. Controls driven directly with 2 ns edges, in place of 5 ns through 1 kOhm, moved that step by +74 uV at reltol 1e-3 (one-conversion decks). At 1e-5 the 5 ns deck read 32 uV above the 2 ns two-conversion copy. The bench now drives them as the sequencer's output bridges do.
 
 With attempt 2's bench at reltol 1e-5, the one-unit wide step of the bench and of the whole channel (record.txt, six digits) compare as follows:
