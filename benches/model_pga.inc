@@ -28,6 +28,9 @@ rvref vref_s vref 1k
 istep e0 0 pwl(0 0 10u 0 {10u + t_edge} {(1 - fraction) * current_unit})
 
 * CONTROLS AS THE SEQUENCER'S OUTPUT BRIDGES DRIVE THEM
+* The controls have no source resistance, because the channel's d_cosim output bridges that this bench
+* must match have none. Through 1 kOhm with 5 ns edges the one-unit step read 32 uV higher at ff, 2.0 V,
+* 125 C (doc/notes/model_pga_bench.md). VREF keeps its 1 kOhm, as in the channel.
 * Phase A: every unit, the reset open at 4 us, SAMPLE falling at 9 us. Phase B from 10 us: unit 0 alone,
 * OFF at MODE, SAMPLE falling at 19.5 us.
 vunits en_rest 0 pwl(0 {vdd} 10u {vdd} {10u + t_edge} 0)

@@ -63,9 +63,9 @@ The nine points of the three corners are seven runs, because the own temperature
 
 The averaged noise of the model reads 0.0745, 0.0584 and 0.0965 °C at tt, ss_cold and ff_hot in the same runs, and the pnp fit's worst error is 1.8 to 2.8 µV. The CI run of commit e32dcaf gives the same seven differences and the same noise figures to the printed digits.
 
-The sense line's residue ρ_B is 4.6e-4 with ss_cold's process and supply at 125 °C, 8.2e-5 at tt and 125 °C, and under 5e-6 at every other point. Without it the model read 0.16 to 0.20 °C high at ss_cold's 125 °C (attempts 0 and 1a of the note).
+In the runs of the table, the sense line's residue ρ_B is 4.6e-4 with ss_cold's process and supply at 125 °C, 8.2e-5 at tt and 125 °C, and under 5e-6 at the other five points. Without it the model read 0.16 to 0.20 °C high at ss_cold's 125 °C (attempts 0 and 1a of the note).
 
-The readings are untrimmed, about 1.7 % high. About 1.3 % is the pnp's own ΔV_BE (its ideality of 1.011 and r_E of 7 to 25 Ω), and 0.3 to 0.8 % is the PGA's residue ε at the hold, which the model carries as a parameter.
+The readings are untrimmed, about 1.7 % high (function_tt reads 1.6508 % in the CI run of commit e32dcaf). About 1.3 % is the pnp's own ΔV_BE (its ideality of 1.011 and r_E of 7 to 25 Ω in the runs of the table), and 0.3 to 0.8 % is the PGA's residue ε at the hold (the same runs), which the model carries as a parameter.
 
 At the crossings that the locked corners do not visit, the same bench was run once outside CI with a configuration in build/ that includes signoff/cistemp.toml and adds the corners (`signoff sim build/crossings/model_crossings.toml model --corner ss_cold_plow,ff_hot_lowv,ff_hot_phigh`, working tree of commit 3f0bae2 with only doc/ changed). Each corner runs at −40 and 125 °C. With ss_cold's own runs (ss, 1.6 V, res and cap high, at −40 and 125 °C), the points cover the process, supply, passives and temperature of all seven crossings of doc/crossings.md. ff, 1.6 V and 125 °C with res and cap high is where gain 12 settles 0.39 °C short (crossing_settling_passives_high in signoff/pending), and the model follows the transistors there to 0.002 °C.
 
