@@ -11,6 +11,6 @@ Each candidate was patched into a clone of the project, netlisted with `make net
 | R4, R5 at a third of their length | 0.2555 C | no |
 | R4, R5 at half their length | 0.1405 C | yes: fc_degeneration_half |
 
-With the kept slip, `signoff sim signoff/cistemp.toml model --corner ff_hot` on a patched copy read the model's averaged noise as 0.1399 C and its agreement as 0.0095 C: the model followed the changed OTA (its open-loop gain fell to 25,424) and failed on its noise alone. The CI run of e32dcaf caught it at ff_hot with the same 0.1399 C. The slip also takes the OTA below its gain row, which the fault does not name.
+With the kept slip, `signoff sim signoff/cistemp.toml model --corner ff_hot` on a patched copy read the model's averaged noise as 0.1399 C and its agreement as 0.0095 C: the model followed the changed OTA (its open-loop gain fell to 25,424) and failed on its noise alone. The CI run of e32dcaf caught it at ff_hot with the same 0.1399 C. The model's OTA bench read 88 dB at the phase-B level with the slip, below the 96 dB of the ota_gain row; the row's own bench (fc_gain) was not run with it.
 
 The model bench is the only bench with model figures, so the fault reruns it at every corner (doc/notes/model_bench_cost.md).
