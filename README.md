@@ -98,7 +98,7 @@ Open items stand in signoff/pending, which `make check` prints:
 - At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.58 to 0.83 mV short (-0.27 to -0.39 C, doc/crossings.md). The emitter's own pole there is 1.19 us, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
 - One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md). The bench now runs on KLU, because Sparse was found to lose precision in its AC solves (doc/notes/loops_operating_point.md); whether that was the cause of the recorded move was not checked.
 - The PGA capacitor array (cistemp_pgacap) is not drawn yet. Its locked limits are in the project, and its row is not run until it is drawn.
-- The CI run of commit e32dcaf took 11,180 s of CPU against the 9,000 s aim, and 26 min 39 s on 8 cores against 30 min (see Run time). Commit c975793 took 9,295 s. The model bench now runs the whole channel at three temperatures of each corner, and a second planted fault reruns it; Run time gives the runs; how much of the rise is the machine's hour was not separated.
+- The CI run of commit e32dcaf took 11,180 s of CPU against the 9,000 s aim, and 26 min 39 s on 8 cores against 30 min. A later CI run of the same benches (commit fb474b0) took 30 min 35 s and 11,917 s with the same figures, so the 30-minute aim stands in signoff/pending too (see Run time). Commit c975793 took 9,295 s. The model bench now runs the whole channel at three temperatures of each corner, and a second planted fault reruns it; Run time gives the runs; how much of the rise is the machine's hour was not separated.
 - A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget. Beside the old bench in the same conditions it takes 0.67 of the time (doc/notes/channel_clock_breakpoints.md).
 
 The model's agreement row now compares the model with the whole channel at -40 C, at each corner's own temperature and at 125 C, each temperature with parameters from its own block benches (review finding R19). Its first run failed by 0.161 C at 125 C with ss_cold's process and supply, where gain 12 settles short. The PGA bench now runs in the real analog core with the sequencer's edges and a tight tolerance, and the model carries the sense line's residue at the phase-B hold, measured in that bench. The row reads 0.0114, 0.0118 and 0.0082 C at tt, ss_cold and ff_hot (CI run of e32dcaf), and the model's records lie within 0.018 C of the transistors' wide bench at its eight temperatures (doc/model.md, doc/notes/model_pga_bench.md). A second planted fault, fc_degeneration_half, moves the model's own averaged noise through its noise decks (R20). For the earlier rise of the agreement to 0.049 C, which had no cause (R23), two faults of the old PGA bench as large as the rise were found and fixed, and MLO was ruled out; the commits of the rise were not rerun.
@@ -108,14 +108,14 @@ The model's agreement row now compares the model with the whole channel at -40 C
 <!-- time begin -->
 | Run | c975793 | This release | Aim |
 |---|---|---|---|
-| the whole CI, .ci/run on a clean clone, 8 cores | 24 min 47 s, 9,295 s of CPU | 26 min 39 s, 11,180 s of CPU (commit e32dcaf) | 30 min, 9,000 s |
+| the whole CI, .ci/run on a clean clone, 8 cores | 24 min 47 s, 9,295 s of CPU | 26 min 39 s, 11,180 s of CPU (commit e32dcaf); 30 min 35 s, 11,917 s (commit fb474b0, the same benches, an hour later) | 30 min, 9,000 s |
 | model bench, a corner, in the CI run (wall) | 212 to 232 s, at the corner's temperature | 257 to 405 s, at -40 C, the corner's temperature and 125 C | |
 | model bench, the three corners side by side (`signoff sim`, otherwise idle machine) | | 986 s of CPU (tt 398 s, ss_cold 283 s, ff_hot 305 s), 4 min 13 s | |
 | faults of the CI run (wall) | 287 s, three faults, one of them on a model row | 328 s, four faults, two of them on model rows | |
 | one whole-channel run (function deck at tt), side by side with two other decks on an otherwise idle machine | 110 s of one core | not rerun: no circuit, channel deck or record control changed | 60 s |
 | longest jobs of the CI run (wall) | wide 507 to 539 s a corner, zoom 350 to 407 s, supply 238 to 262 s, model 212 to 232 s, flow 216 s | wide 485 to 521 s, model 257 to 405 s, zoom 342 to 374 s, supply 259 to 280 s, flow 235 s | |
 
-The model bench now runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner. The first CI run of this release, on commit 552fff7, took 31 min 44 s and 13,363 s of CPU. The bench then measured every term at every temperature. It now measures the zoomed range's terms and the noise spectra only where the model uses them, and solves unit 0 for every unit on a run without mismatch (commit e32dcaf; doc/notes/model_bench_cost.md). The unchanged wide bench took 609 to 628 s a corner in the run of 552fff7 and 485 to 521 s in the run of e32dcaf, so part of the difference between the two runs is the machine's hour. CPU time is not a steady unit on this machine: a whole-channel run took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The CI run of e32dcaf meets the 30-minute aim and misses 9,000 s of CPU by 24 %, which stands in signoff/pending. `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each, with other one-off runs beside it in its first quarter hour).
+The model bench now runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner. The first CI run of this release, on commit 552fff7, took 31 min 44 s and 13,363 s of CPU. The bench then measured every term at every temperature. It now measures the zoomed range's terms and the noise spectra only where the model uses them, and solves unit 0 for every unit on a run without mismatch (commit e32dcaf; doc/notes/model_bench_cost.md). The unchanged wide bench took 609 to 628 s a corner in the run of 552fff7 and 485 to 521 s in the run of e32dcaf, so part of the difference between the two runs is the machine's hour. CPU time is not a steady unit on this machine: a whole-channel run took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The CI run of e32dcaf meets the 30-minute aim and misses 9,000 s of CPU by 24 %. The run of fb474b0, whose benches are those of e32dcaf, took 30 min 35 s with the same figures; its wide bench took 523 to 587 s a corner and its faults 478 s, against 485 to 521 s and 328 s. Both the CPU time and the wall time stand in signoff/pending. `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each, with other one-off runs beside it in its first quarter hour).
 <!-- time end -->
 
 ## Layout of the repository
