@@ -16,7 +16,7 @@ The bench measures only what the model uses (commit e32dcaf):
 - The noise decks make their spectra only at the corner's own temperature. At the other two they give the levels and the leakage alone.
 - Without a mismatch sample the units bench solves all units on and unit 0 alone, and unit 0 stands for every unit. The units are the same devices, and the array's extraction adds only capacitance. On a mismatch sample it still solves each unit.
 
-`signoff sim` of the bench at the three corners side by side, on an otherwise idle machine, took 986 s of CPU after the fix against 1,100 s before it, with the same figures to the printed digits. The whole-channel runs are most of what is left: about 90 s each of the 398 s at tt. The CI run of e32dcaf took 26 min 39 s and 11,180 s of CPU, green, with the wide bench at 485 to 521 s a corner. Its CPU time stands in signoff/pending (ci_cpu_time).
+`signoff sim` of the bench at the three corners side by side, on an otherwise idle machine, took 986 s of CPU after the fix against 1,100 s before it, with the same figures to the printed digits. The whole-channel runs are most of what is left: about 90 s each of the 398 s at tt. The CI run of e32dcaf took 26 min 39 s and 11,180 s of CPU, green, with the wide bench at 485 to 521 s a corner. A later CI run of the same benches (commit fb474b0, only comments and docs changed) took 30 min 35 s and 11,917 s, green with the same figures, with the wide bench at 523 to 587 s and the faults at 478 s. So the cut does not keep the CI under 30 minutes at every hour of this machine. The CPU time and the wall time stand in signoff/pending (ci_cpu_time, ci_wall_time).
 
 ## Not done
 
