@@ -4,7 +4,7 @@
 * load's bottom plate on VSS as at gain 12, then with it left floating as at gain 48. A bench resistor
 * stands for the gain switch, 1 Ohm closed and 1 TOhm open.
 
-xcap sense vg out g12 offd vgl 0 cistemp_pgacap
+xcap sense vg out g12 offd vgl 0 0 cistemp_pgacap
 rvgl vgl 0 1
 vvg vg 0 dc 0.35 ac 0
 vsense sense 0 dc 0.7 ac 0

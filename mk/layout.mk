@@ -1,17 +1,20 @@
-# DEM ARRAY LAYOUT
+# DRAWN BLOCKS
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: layout
-layout: build/layout/cistemp_demarray.gds
+layout: $(LAYOUTS)
 
 build: layout
 
-build/layout/cistemp_demarray.gds: layout/cistemp_demarray.tcl mk/layout.mk
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && $(MAGIC) ../../layout/cistemp_demarray.tcl > cistemp_demarray.log 2>&1
-	@test -f $@ || { cat $(@D)/cistemp_demarray.log; exit 1; }
+build/layout/%.gds: layout/%.tcl mk/layout.mk
+	@mkdir -p $(@D) && rm -f $@
+	cd $(@D) && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
+	@test -f $@ || { cat $(@D)/$*.log; exit 1; }
 
-# Picture for the layout note, committed; remade only on request
+# Pictures for the layout notes, committed; remade only on request
 .PHONY: layout-png
-layout-png: build/layout/cistemp_demarray.gds tools/layout_png.py
-	klayout -zz -rd gds=$< -rd png=doc/cistemp_demarray.png -r tools/layout_png.py
+layout-png: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
+
+doc/%.png: build/layout/%.gds tools/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r tools/layout_png.py

@@ -3,12 +3,6 @@
 * INN is the OTA input. The level above joins it to the virtual ground VG; a loop bench opens it there.
 .subckt cistemp_pga VDD VSS VREF IB SENSE OUT RST OFF GAIN VG INN
 xota VDD VSS VREF INN OUT IB cistemp_fc
-xcap SENSE VG OUT G12 OFFD VGL OUTL cistemp_pgacap
+xcap SENSE VG OUT G12 OFFD VGL OUTL VSS cistemp_pgacap
 xsw VDD VSS VREF RST OFF GAIN VG OUT G12 OFFD VGL OUTL cistemp_pgasw
-
-* WIRE ESTIMATES
-* Bottom plates of C1 over the substrate, and the virtual ground routed across the array.
-csense_wire SENSE VSS 350f
-cvg_wire VG VSS 150f
-cout_wire OUT VSS 200f
 .ends cistemp_pga

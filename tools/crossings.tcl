@@ -33,6 +33,9 @@ set groups {
     {signoff/cistemp_demarray.toml {
         {demarray   "DEM unit array, extracted: current ratio"}
     }}
+    {signoff/cistemp_pgacap.toml {
+        {pgacap     "PGA capacitor array, extracted: charge ratios"}
+    }}
 }
 
 set cores [expr {[info exists env(CROSSING_CORES)] ? $env(CROSSING_CORES) : 4}]

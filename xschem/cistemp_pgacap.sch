@@ -8,6 +8,8 @@ T {C1, 48 units} 160 -260 0 0 0.4 0.4 {}
 T {COFF, 7 units} 440 -260 0 0 0.4 0.4 {}
 T {VG load, 4 units} 720 -260 0 0 0.4 0.4 {}
 T {OUT load, 2 units} 1560 -260 0 0 0.4 0.4 {}
+T {dummy ring, 36 units} 1840 -260 0 0 0.4 0.4 {}
+T {OUT fixed load, 200 fF} 2120 -260 0 0 0.4 0.4 {}
 T {C2, 3 switched} 1000 -260 0 0 0.4 0.4 {}
 T {C2, 1 fixed} 1280 -260 0 0 0.4 0.4 {}
 T {500 fF unit,
@@ -22,6 +24,12 @@ T {gain 48 alone} 1260 20 0 0 0.25 0.25 {}
 T {gain 12 and reset only:
 keeps the crossing below the
 OTA's mirror and cascode poles} 1540 20 0 0 0.25 0.25 {}
+T {both plates on VSS:
+they neither float nor
+load a signal node} 1820 20 0 0 0.25 0.25 {}
+T {always on OUT: holds the gain-48
+loop's margin when the ADC gate is
+open and OUT carries the array alone} 2100 20 0 0 0.25 0.25 {}
 N 100 -160 200 -160 {lab=VG}
 N 200 -160 480 -160 {lab=VG}
 N 480 -160 760 -160 {lab=VG}
@@ -46,6 +54,14 @@ N 1360 -180 1600 -180 {lab=OUT}
 N 1600 -180 1600 -130 {lab=OUT}
 N 1600 -70 1600 -20 {lab=OUTL}
 N 1600 -20 1640 -20 {lab=OUTL}
+N 1880 -160 1880 -130 {lab=VSS}
+N 1880 -160 1960 -160 {lab=VSS}
+N 1960 -160 1960 -20 {lab=VSS}
+N 1880 -70 1880 -20 {lab=VSS}
+N 1880 -20 1960 -20 {lab=VSS}
+N 1960 -20 2000 -20 {lab=VSS}
+N 2160 -160 2160 -130 {lab=OUT}
+N 2160 -70 2160 -20 {lab=VSS}
 C {devices/ipin.sym} 160 -20 0 0 {name=p1 sim_pinnumber=1 lab=SENSE}
 C {devices/iopin.sym} 100 -160 0 1 {name=p2 sim_pinnumber=2 lab=VG}
 C {devices/opin.sym} 1360 -20 0 0 {name=p3 sim_pinnumber=3 lab=OUT}
@@ -59,4 +75,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -100 0 0 {name=C3[0:6] model=cap_mim_m3_1 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -100 0 0 {name=C4[0:3] model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -100 0 0 {name=C2[1:3] model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -100 0 0 {name=C2[0] model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {devices/iopin.sym} 2000 -20 0 0 {name=p8 sim_pinnumber=8 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -100 0 0 {name=CM model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2160 -160 0 0 {name=l2 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2160 -20 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -100 0 0 {name=CD[0:35] model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CL[1:0] model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
