@@ -21,8 +21,18 @@ build: netlists cosim
 test:
 	tclsh tests/run.tcl
 
+# The drawn blocks' configurations run beside the channel's, and their logs are printed after it.
+BLOCK_CONFIGS := $(filter-out signoff/cistemp.toml,$(CONFIGS))
+
 check: build test
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@pids=""; for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run signoff/cistemp.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 	@echo "signoff/pending:"; cat signoff/pending
 
 netlists: $(sort $(NETLISTS))

@@ -213,3 +213,33 @@ The landing of commit b4334b5 was read against the netlists, the RTL and the com
      - half the model row used by an unexplained term
      - The PGA bench was run at ss_cold, 1.6 V, -40 C with MLO shorted. Its one-unit step moved by -0.8 uV and the whole channel's by -10 uV, the record's resolution, so MLO is ruled out as a cause of more than 0.005 C. Two faults of the old PGA bench as large as the rise were found on this commit: its default tolerance (61 uV at ff, 2.0 V, 125 C) and its own current sources with slow edges. Both are fixed (R19). The commits of the rise were not rerun.
      - doc/model.md (the earlier rise) and doc/notes/model_pga_bench.md; row model_agreement.
+
+Drawn PGA capacitor array
+-------------------------
+
+The PGA's capacitors were drawn as one array (layout/cistemp_pgacap.tcl) and put back into the channel, extracted. C1, COFF and C2 (its fixed unit and its three switched units) have their centroids on the array's centre unit in both directions, and so does the VG load, so a gradient that is linear in x or y leaves every ratio unchanged to first order. A full ring of dummies, both plates on VSS, gives the outer units the neighbours of the inner ones. The placement does not cancel a gradient with curvature, edge effects beyond the ring, or any systematic difference between units that the kit's models do not carry: they give each unit a random mismatch draw only, so none of this is simulated, and the ratio row sees the extracted wiring's couplings alone. Magic's extraction does not see coupling from m4 to the capm plate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the array extracted and its wire estimates gone, OUT carried 14 fF where the estimate had put 200 fF, and the PGA loop at gain 48 with the ADC gate open had 57.6 deg at ff_hot, crossing at 16.4 MHz.
+     - blocks pga_loop_margin; the margin had rested on an estimate
+     - A fixed 200 fF MIM capacitor from OUT to VSS (CM) in the array. The copy then crosses at 7.02 MHz with 104.6 deg, and settling at ss_cold reads 0.0256 °C (doc/notes/pga_out_fixed_load.md).
+     - Rows pga_loop_margin and settling_corners; pga_ratio, DRC and LVS of signoff/cistemp_pgacap.toml include CM.
+   * - P2
+     - The VG load's bottom plate floats at gain 48, so any coupling into VGL reaches VG through 2 pF. The first placement joined VGL on a bus beside SENSE: 41.6 fF from SENSE to VGL, and a gain-48 ratio error of 0.164 % at ff_hot against ±0.2 %.
+     - took most of the ratio row's margin
+     - VGL is joined on m2 under the dummy ring, clear of every other net: 9.5 fF, 0.043 % at ff_hot.
+     - Row pga_ratio (doc/notes/pgacap_layout.md).
+   * - P3
+     - OUT routed over the virtual ground's top plates couples OUT to VG outside C2, and DRC and LVS pass.
+     - a gain and offset error that only the ratios show
+     - Inside the array every drive net runs on m2 under the bottom plates, and VG on m4 and m5 above them. The planted fault pgacap_out_over_vg runs OUT up column 0 on m4 beside the top plates' contact strips, and pga_ratio reads -0.77 to -0.98 %.
+     - Fault pgacap_out_over_vg (spec:pga_ratio) in signoff/cistemp_pgacap.toml.

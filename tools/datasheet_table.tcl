@@ -67,7 +67,7 @@ proc read_figures {paths} {
     return $figures
 }
 
-# Benches whose netlist holds the drawn DEM array
+# Benches whose netlist holds the drawn arrays
 set with_array {function current spread wide zoom supply noise settle model loops fc_kick}
 
 proc source_of {figure} {
@@ -79,7 +79,7 @@ proc source_of {figure} {
         flow      { return "routed sequencer, OpenSTA" }
         seq_cosim { return "RTL in ngspice through d_cosim, kit cells" }
     }
-    if {$bench in $with_array} { return "transistors, DEM array extracted" }
+    if {$bench in $with_array} { return "transistors, both arrays extracted" }
     return "transistors, block alone"
 }
 
@@ -88,9 +88,9 @@ set schematic [expr {$schematic_values ne {} ? [read_values $schematic_values] :
 set figures [read_figures {signoff/cistemp.limits.toml signoff/cistemp.toml}]
 
 set lines {}
-lappend lines "Written by tools/datasheet_table.tcl from spec/table.md of $label[expr {$schematic_label ne {} ? ", with the DEM array's schematic column from $schematic_label" : {}}]."
+lappend lines "Written by tools/datasheet_table.tcl from spec/table.md of $label[expr {$schematic_label ne {} ? ", with the schematic column from $schematic_label" : {}}]."
 lappend lines ""
-lappend lines "| Row | Limit | Worst, sign-off run | DEM array from its schematic | Unit | Where | From | Status |"
+lappend lines "| Row | Limit | Worst, sign-off run | Both arrays from their schematics | Unit | Where | From | Status |"
 lappend lines "|---|---|---|---|---|---|---|---|"
 dict for {row values} $rows {
     lassign $values limit worst unit where status

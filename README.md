@@ -49,7 +49,7 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layout of the drawn DEM unit array (cistemp_demarray) and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner and temperature, and the agreement row compares it with the whole channel at -40 C, the corner's own temperature and 125 C; the sequencer rows come from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. The drawn array is signed off on its own by signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the array's extracted netlist. Rows not met are listed in signoff/pending.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layouts of the two drawn blocks, the DEM unit array (cistemp_demarray) and the PGA capacitor array (cistemp_pgacap), and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner and temperature, and the agreement row compares it with the whole channel at -40 C, the corner's own temperature and 125 C; the sequencer rows come from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. Each drawn array is signed off on its own: signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %) and signoff/cistemp_pgacap.toml (the same checks, the pga_ratio row, 0.043 % worst at ff_hot against ±0.2 %, and a planted layout fault). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the arrays' extracted netlists. The column "From the schematics" gives the same row with both arrays from their schematics, from a second run named above the table. Rows not met are listed in signoff/pending.
 
 <!-- results begin -->
 Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit e32dcaf (.ci/run on a clean clone, 2026-12-21, SIGNOFF PASS; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
@@ -95,9 +95,8 @@ Every row of the specification is built and met (CI run of commit e32dcaf, SIGNO
 
 Open items stand in signoff/pending, which `make check` prints:
 
-- At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.58 to 0.83 mV short (-0.27 to -0.39 C, doc/crossings.md). The emitter's own pole there is 1.19 us, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
+- At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.72 to 1.02 mV short (-0.33 to -0.47 C, doc/crossings.md, both arrays extracted; -0.27 to -0.39 C before the PGA array was drawn). The emitter's own pole there is 1.19 us, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
 - One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md). The bench now runs on KLU, because Sparse was found to lose precision in its AC solves (doc/notes/loops_operating_point.md); whether that was the cause of the recorded move was not checked.
-- The PGA capacitor array (cistemp_pgacap) is not drawn yet. Its locked limits are in the project, and its row is not run until it is drawn.
 - The CI run of commit e32dcaf took 11,180 s of CPU against the 9,000 s aim, and 26 min 39 s on 8 cores against 30 min. A later CI run of the same benches (commit fb474b0) took 30 min 35 s and 11,917 s with the same figures, so the 30-minute aim stands in signoff/pending too (see Run time). Commit c975793 took 9,295 s. The model bench now runs the whole channel at three temperatures of each corner, and a second planted fault reruns it; Run time gives the runs; how much of the rise is the machine's hour was not separated.
 - A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget. Beside the old bench in the same conditions it takes 0.67 of the time (doc/notes/channel_clock_breakpoints.md).
 
@@ -124,7 +123,7 @@ The model bench now runs the whole channel at three temperatures of each corner,
 |---|---|
 | xschem/ | drawn leaf schematics, one block a file |
 | spice/ | hand-written levels above the leaves: cistemp_bias, cistemp_dem, cistemp_pga, cistemp_core, cistemp and the sequencer's d_cosim link |
-| layout/ | Magic Tcl script of the drawn DEM unit array (`make layout` writes build/layout/cistemp_demarray.gds) |
+| layout/ | Magic Tcl scripts of the drawn blocks, the DEM unit array and the PGA capacitor array (`make layout` writes build/layout/cistemp_demarray.gds and cistemp_pgacap.gds) |
 | rtl/ | sequencer RTL and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the analog core (doc/model.md) |
 | tb/ | SystemVerilog benches: the sequencer's self-checking bench and reset test, and the model's record writer |
@@ -134,8 +133,8 @@ The model bench now runs the whole channel at three temperatures of each corner,
 | tcl/ | record reading, rotation average and two-point trim (package cistemp::post) |
 | tests/ | Tcl tests, with their records in tests/cases, and the planted faults in tests/faults |
 | tools/ | README results copy, datasheet table and plots, records table, the layout picture and the crossings run |
-| signoff/ | sign-off configurations (the channel and the drawn array), the locked limits and the pending list |
-| doc/ | datasheet and its plots, model, sequencer table, design review table, crossings and model records, layout picture and design notes |
+| signoff/ | sign-off configurations (the channel and each drawn array), the locked limits and the pending list |
+| doc/ | datasheet and its plots, model, sequencer table, design review table, crossings and model records, layout pictures and design notes |
 
 ## Tools
 
@@ -146,7 +145,7 @@ The project needs, on PATH: ngspice (45, with XSPICE d_cosim), xschem, Magic, Ve
 ```
 make          # netlists, the sequencer library, and one DEM rotation of the whole channel at tt, with its reading in C
 make check    # the Tcl tests, then signoff run on every configuration in signoff/, then the pending list
-make layout   # the drawn DEM unit array, from layout/cistemp_demarray.tcl into build/layout
+make layout   # the drawn DEM unit array and PGA capacitor array, from layout/*.tcl into build/layout
 make flow     # the sequencer through the stock OpenROAD flow on sky130hd and its slow and fast timing, in build/flow
 make crossings  # each block's shortest bench at the crossings of process, supply, temperature and passives, into doc/crossings.md
 make records  # the model's long records (linearity in 5 C steps, DEM running and stopped, noise against rotations), into doc/records.md

@@ -74,7 +74,7 @@ with G = 12 in the wide range and 48 in the zoomed range. Before trim the temper
 
 ## Specification
 
-The figures below are from the sign-off run named in the table's first line. Every transistor figure is a simulation of the kit's models with junction areas and estimated wire loads. "DEM array extracted" means that the drawn DEM array is simulated from its extracted layout (capacitance only) and every other block from its schematic. signoff's own status column says "on the schematic" for these rows, because the other blocks are schematics. The column "DEM array from its schematic" gives the same row with the array's schematic in place of its layout, from a second run, where one was made. Rows of the model come from the real-number model with its parameters taken from transistor benches at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 2.0 V, 125 °C, res and cap low).
+The figures below are from the sign-off run named in the table's first line. Every transistor figure is a simulation of the kit's models with junction areas and estimated wire loads. "Both arrays extracted" means that the two drawn blocks, the DEM unit array and the PGA capacitor array, are simulated from their extracted layouts (capacitance only) and every other block from its schematic. signoff's own status column says "on the schematic" for these rows, because the other blocks are schematics. The column "Both arrays from their schematics" gives the same row with the two arrays' schematics in place of their layouts, from a second run, where one was made. The PGA array's schematic carries no wire estimate any more, so that column shows the array without its wiring. Rows of the model come from the real-number model with its parameters taken from transistor benches at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 2.0 V, 125 °C, res and cap low).
 
 <!-- spec begin -->
 Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 35be418 (.ci/run on a clean clone, 2026-12-21), with the DEM array's schematic column from `signoff sim signoff/cistemp.toml function wide zoom supply --schematic --corner tt,ss_cold,ff_hot` on commit becb4da.
@@ -122,6 +122,12 @@ The DEM array's own row is the ratio of the eight units together to eight times 
 |---|---|---|---|---|
 | dem_ratio | ±0.1 % | -0.0055 % | -0.0045 % | ff_hot |
 
+The PGA capacitor array's own row is the largest error of its three charge ratios, C1 over C2 at each gain and COFF over C2 in the zoomed range, against 12, 48 and 7, with the drive nodes stepped through the PGA's own switch block and the virtual ground held by an ideal charge amplifier. signoff/cistemp_pgacap.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen. The run has no mismatch and the kit's models carry no gradient, so the row sees the extracted wiring's couplings alone. That a gradient linear in either direction cancels in every ratio is a property of the common-centroid placement (doc/notes/pgacap_layout.md), not a simulated figure. The array also holds a fixed 200 fF load on OUT, which keeps the PGA loop's margin at gain 48 with the ADC gate open (doc/notes/pga_out_fixed_load.md).
+
+| Row | Limit | Extracted (`signoff run signoff/cistemp_pgacap.toml`, commit f9c1109) | Schematic (`signoff sim signoff/cistemp_pgacap.toml pgacap --schematic --corner tt,ss_cold,ff_hot`, commit f9c1109) | Where |
+|---|---|---|---|---|
+| pga_ratio | ±0.2 % | 0.0430 % | 0.0019 % (tt; -0.0006 % at ff_hot) | ff_hot |
+
 ## Plots
 
 Reading against temperature in both ranges, from the model's records at every corner (lines) and the transistors' wide and zoom benches (points):
@@ -144,6 +150,10 @@ The drawn DEM unit array (layout/cistemp_demarray.tcl), with its dummies and tap
 
 ![DEM unit array](cistemp_demarray.png)
 
+The drawn PGA capacitor array (layout/cistemp_pgacap.tcl): the common-centroid core inside its dummy ring, the drive buses below it, and the OUT loads at the bottom:
+
+![PGA capacitor array](cistemp_pgacap.png)
+
 The plots are made by `make plots` (tools/datasheet_plots.py) from a sign-off run and the records run of doc/records.md: here the CI run of commit e32dcaf and the records of commit 3f0bae2. The settling plot came out byte for byte as it was from the CI run of commit 35be418.
 
 The model's lines and the transistors' points differ by at most 0.0124 °C (tt), 0.0175 °C (ss_cold) and 0.0082 °C (ff_hot) at the transistors' eight temperatures of the wide range, before trim (records of commit 3f0bae2 against the wide bench of the CI run of commit e32dcaf; doc/model.md gives every point). After the two-point trim the model's records give 0.178 to 0.200 °C in 5 °C steps, and the transistors 0.170 to 0.193 °C at their eight temperatures.
@@ -152,9 +162,8 @@ The model's lines and the transistors' points differ by at most 0.0124 °C (tt),
 
 Every row of the specification is met in the sign-off run above. Open items stand in signoff/pending:
 
-- Outside the specification's corners, at 1.6 V and 125 °C with res and cap high, gain 12 settles 0.58 mV (ss) and 0.83 mV (ff) short at the hold (-0.27 and -0.39 °C), doc/crossings.md. The emitter's own pole there is 1.19 us, which leaves 0.06 to 0.11 °C even behind an ideal amplifier, and the gain-12 loop adds the rest (doc/notes/pga_settling_hot_lowv.md). Gain 48 is settled to 0.03 °C there.
+- Outside the specification's corners, at 1.6 V and 125 °C with res and cap high, gain 12 settles 0.72 mV (ss) and 1.02 mV (ff) short at the hold (-0.33 and -0.47 °C) with both arrays extracted, doc/crossings.md; before the PGA array was drawn it read -0.27 and -0.39 °C. The emitter's own pole there was 1.19 us, which leaves 0.06 to 0.11 °C even behind an ideal amplifier, and the gain-12 loop adds the rest (doc/notes/pga_settling_hot_lowv.md). Gain 48 is settled to 0.046 °C there.
 - The loop bench's reset-point margin moved once with a redrawn leaf and could not be repeated (doc/notes/loops_reset_open_order.md). A coupling between the bench's copies through a shared reference was found and removed, but it does not explain the move. The row takes the booster loop, 68.9 deg worst.
-- The PGA capacitor array is not drawn yet, so its own row (pga_ratio) is not run.
 
 ## Compared with the reference designs
 

@@ -52,3 +52,7 @@ The gain-12 loop adds the rest. One-off runs of the settle bench's gain-12 deck 
 | both | -0.173 C | -0.124 C |
 
 The doubled OTA is a bound only. It draws about 85 uA more, beyond the 120 uA row, and its gain and headroom were not checked. Without the loads the gain-12 loop with the ADC gate open loses the margin that they were added for (fc_light_load_margin.md). Even both together stay above 0.1 C, so the OTA cannot reach the aim within the supply. A shorter input time constant (less C1, or more unit current in phase B) would, and both change the architecture, since C1 sets the kT/C noise and the unit currents are the specification's. The case stays in signoff/pending as crossing_settling_passives_high.
+
+## With the PGA array drawn
+
+With both arrays extracted and the fixed 200 fF load on OUT (doc/notes/pga_out_fixed_load.md), `make crossings` on commit dd7a8b4 reads gain 12 at 1.6 V and 125 C with res and cap high -0.72 mV (ss, -0.334 C) and -1.02 mV (ff, -0.475 C), against -0.58 and -0.83 mV before. Gain 48 reads 0.046 C there, against 0.030 C. Two one-off settle runs at ff, 1.6 V, 125 C with res and cap high, on copies of that tree, did not isolate a cause: with the SENSE (350 fF) and VG (150 fF) estimates put back beside the extracted array, gain 12 read -1.07 mV, and with both arrays from their schematics (no estimates, CM in) -1.55 mV and gain 48 -1.22 mV. The figure at this crossing moves by tens of percent with the strays of each version, in both directions, and the row stays pending.
