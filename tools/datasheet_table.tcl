@@ -1,17 +1,26 @@
 #!/usr/bin/env tclsh
 # Writes the specification table of doc/datasheet.md, between its spec markers, from the table.md of a
-# sign-off run and, where given, the values.csv of a run with every block from its schematic (signoff sim
-# --schematic), read at the corner of the sign-off run's worst.
-# Usage: tclsh tools/datasheet_table.tcl RUN_LABEL TABLE [SCHEMATIC_LABEL SCHEMATIC_VALUES]
+# sign-off run and, for each further column, the values.csv of another run, read at the corner of the
+# sign-off run's worst.
+# Usage: tclsh tools/datasheet_table.tcl RUN_LABEL TABLE [TITLE LABEL VALUES]...
+
+package require csv
+
+# A figure to five significant digits, as signoff's own table prints it
+proc figure {value} {
+    if {[string is double -strict $value]} { return [format %.5g $value] }
+    return $value
+}
 
 proc fail {message} {
     puts stderr "datasheet_table: $message"
     exit 1
 }
 
-lassign $argv label table schematic_label schematic_values
-if {$label eq {} || $table eq {} || ($schematic_label ne {} && $schematic_values eq {})} {
-    puts stderr "usage: datasheet_table.tcl RUN_LABEL TABLE \[SCHEMATIC_LABEL SCHEMATIC_VALUES\]"
+set columns [lrange $argv 2 end]
+lassign $argv label table
+if {$label eq {} || $table eq {} || [llength $columns] % 3 != 0} {
+    puts stderr "usage: datasheet_table.tcl RUN_LABEL TABLE \[TITLE LABEL VALUES\]..."
     exit 2
 }
 
@@ -41,9 +50,9 @@ proc read_values {path} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "$path does not start with the values' header" }
     set values [dict create]
     foreach line [lrange $lines 1 end] {
-        set cells [split $line ,]
+        set cells [csv::split $line]
         if {[llength $cells] != 5} { fail "$path: cannot read '$line'" }
-        dict set values [lindex $cells 0] [lindex $cells 1] [lindex $cells 2]
+        dict set values [lindex $cells 0] [lindex $cells 1] [figure [lindex $cells 2]]
     }
     return $values
 }
@@ -84,22 +93,31 @@ proc source_of {figure} {
 }
 
 set rows [read_table $table]
-set schematic [expr {$schematic_values ne {} ? [read_values $schematic_values] : [dict create]}]
 set figures [read_figures {signoff/cistemp.limits.toml signoff/cistemp.toml}]
+set titles {}
+set sources {}
+set others {}
+foreach {title column_label values} $columns {
+    lappend titles $title
+    lappend sources "the column \"$title\" from $column_label"
+    lappend others [read_values $values]
+}
 
 set lines {}
-lappend lines "Written by tools/datasheet_table.tcl from spec/table.md of $label[expr {$schematic_label ne {} ? ", with the schematic column from $schematic_label" : {}}]."
+lappend lines "Written by tools/datasheet_table.tcl from spec/table.md of $label[expr {$sources ne {} ? ", with [join $sources {, and }]" : {}}]."
 lappend lines ""
-lappend lines "| Row | Limit | Worst, sign-off run | Both arrays from their schematics | Unit | Where | From | Status |"
-lappend lines "|---|---|---|---|---|---|---|---|"
+lappend lines "| Row | Limit | Worst, sign-off run | [join [concat $titles {Unit Where From Status}] { | }] |"
+lappend lines "|[string repeat ---| [expr {[llength $titles] + 7}]]"
 dict for {row values} $rows {
     lassign $values limit worst unit where status
     if {![dict exists $figures $row]} { fail "row '$row' is in no \[\[spec\]\] of the configuration" }
     lassign [dict get $figures $row] name figure
     set source [source_of $figure]
-    set other "—"
-    if {[dict exists $schematic $name $where]} { set other [dict get $schematic $name $where] }
-    lappend lines "| $row | $limit | $worst | $other | $unit | $where | $source | $status |"
+    set cells [list $row $limit $worst]
+    foreach other $others {
+        lappend cells [expr {[dict exists $other $name $where] ? [dict get $other $name $where] : "—"}]
+    }
+    lappend lines "| [join [concat $cells [list $unit $where $source $status]] { | }] |"
 }
 
 set path doc/datasheet.md

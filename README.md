@@ -49,72 +49,72 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layouts of the two drawn blocks, the DEM unit array (cistemp_demarray) and the PGA capacitor array (cistemp_pgacap), and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner and temperature, and the agreement row compares it with the whole channel at -40 C, the corner's own temperature and 125 C; the sequencer rows come from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. Each drawn array is signed off on its own: signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %) and signoff/cistemp_pgacap.toml (the same checks, the pga_ratio row, 0.043 % worst at ff_hot against ±0.2 %, and a planted layout fault). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the arrays' extracted netlists. The column "From the schematics" gives the same row with both arrays from their schematics, from a second run named above the table. Rows not met are listed in signoff/pending.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layouts of the two drawn blocks, the DEM unit array (cistemp_demarray) and the PGA capacitor array (cistemp_pgacap), and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner and temperature, and the agreement row compares it with the whole channel at -40 C, the corner's own temperature and 125 C; the sequencer rows come from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. Each drawn array is signed off on its own: signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %) and signoff/cistemp_pgacap.toml (the same checks, the pga_ratio row, 0.043 % worst at ff_hot against ±0.2 %, and a planted layout fault). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the arrays' extracted netlists. Two more columns give the same row from the CI run before the PGA array was drawn (its schematic with wire estimates) and from a run with both arrays from their schematics, where neither carries its wiring; doc/datasheet.md discusses where they differ. Rows not met are listed in signoff/pending.
 
 <!-- results begin -->
-Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit e32dcaf (.ci/run on a clean clone, 2026-12-21, SIGNOFF PASS; signoff/cistemp_demarray.toml SIGNOFF PASS in the same run).
+Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 019a0fb (.ci/run on a clean clone, 2026-12-22, SIGNOFF PASS; signoff/cistemp_demarray.toml and signoff/cistemp_pgacap.toml SIGNOFF PASS in the same run), with the column "PGA array from its schematic with its wire estimates" from the CI run of commit e32dcaf, with the DEM array extracted, and the column "Both arrays from their schematics" from `signoff sim signoff/cistemp.toml function spread wide zoom supply noise settle current loops fc_kick model --schematic` on commit 019a0fb, where neither array's schematic has a wire estimate.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6508 | % | tt | 1.6508 | 1.6508 | met on the schematic |
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.166 | % | ff_hot | 1.3209 | 2.166 | met on the schematic |
-| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.193 | °C | ff_hot | 0.1702 | 0.193 | met on the schematic |
-| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0118 | °C | ff_hot | 0.0043 | 0.0118 | met on the schematic |
-| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0118 | °C | ff_hot | 0.0043 | 0.0118 | met on the schematic (stretch) |
-| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.063156 | °C | tt, sigma of 30 samples | 0.063156 | 0.063156 | met on the schematic |
-| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.063156 | °C | tt, sigma of 30 samples | 0.063156 | 0.063156 | met on the schematic (stretch) |
-| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7726 | °C | tt, sigma of 30 samples | 1.7726 | 1.7726 | measured on the schematic (stretch) |
-| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1204 | °C | ff_hot | 0.0674 | 0.1204 | met on the schematic |
-| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2758 | °C | ff_hot | 0.167 | 0.2758 | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.0969 | °C | ff_hot | 0.0585 | 0.0969 | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.0965 | °C | ff_hot | 0.0584 | 0.0965 | met on the schematic |
-| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0273 | °C | ss_cold | 0.0273 | 0.0273 | met on the schematic |
-| Supply current, averaged over one conversion of a transient | at most 120 | 110.09 | uA | tt | 110.09 | 110.09 | met on the schematic |
-| Phase margin of the V-to-I loop | at least 60 | 108.02 | deg | ss_cold | 108.02 | 108.99 | met on the schematic |
-| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | deg | ff_hot | 68.899 | 74.849 | met on the schematic |
-| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | us | ss_cold | 3.435 | 5.5956 | met on the schematic |
-| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0118 | °C | ss_cold | 0.0082 | 0.0118 | met on the schematic |
-| Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | ns | tt | 396.95 | 396.95 | met |
-| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
-| Derate applied to cells and nets in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0273 | °C | ss_cold | 0.0039 | 0.0273 | met on the schematic |
-| Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | kOhm | ss_cold | 0.83607 | 3.1231 | met on the schematic |
-| Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | V | ss_cold | 0.0066968 | 0.025185 | met on the schematic |
-| Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | nA | ff_hot | 0.0025886 | 0.15427 | met on the schematic |
-| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.472 | dB | ff_hot vdd=1.6 | 96.472 | 107.1 | met on the schematic |
-| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.352 | us | ss_cold | 6.1048 | 7.352 | met on the schematic |
-| Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | PGA array from its schematic with its wire estimates | Both arrays from their schematics | Unit | Where | Least | Greatest | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6485 | 1.6508 | 1.6216 | % | tt | 1.6485 | 1.6485 | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1634 | 2.166 | 2.1325 | % | ff_hot | 1.3188 | 2.1634 | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1903 | 0.193 | 0.2014 | °C | ff_hot | 0.1591 | 0.1903 | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0118 | 0.0118 | 0.0114 | °C | ff_hot | 0.0037 | 0.0118 | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0118 | 0.0118 | 0.0114 | °C | ff_hot | 0.0037 | 0.0118 | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.043766 | 0.063156 | 0.065246 | °C | tt, sigma of 30 samples | 0.043766 | 0.043766 | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.043766 | 0.063156 | 0.065246 | °C | tt, sigma of 30 samples | 0.043766 | 0.043766 | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7892 | 1.7726 | 2.1358 | °C | tt, sigma of 30 samples | 1.7892 | 1.7892 | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1218 | 0.1204 | 0.1177 | °C | ff_hot | 0.0656 | 0.1218 | met on the schematic |
+| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2713 | 0.2758 | 0.276 | °C | ff_hot | 0.1645 | 0.2713 | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.0953 | 0.0969 | 0.097 | °C | ff_hot | 0.0576 | 0.0953 | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.0949 | 0.0965 | 0.0966 | °C | ff_hot | 0.0575 | 0.0949 | met on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0256 | 0.0273 | 0.1059 | °C | ss_cold | 0.0256 | 0.0256 | met on the schematic |
+| Supply current, averaged over one conversion of a transient | at most 120 | 110.09 | 110.09 | 108.28 | uA | tt | 110.09 | 110.09 | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 108.02 | 108.02 | 108.65 | deg | ss_cold | 108.02 | 108.99 | met on the schematic |
+| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | 68.899 | 68.899 | deg | ff_hot | 68.899 | 74.849 | met on the schematic |
+| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | 5.5956 | — | us | ss_cold | 3.435 | 5.5956 | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0117 | 0.0118 | 0.003 | °C | ss_cold | 0.0055 | 0.0117 | met on the schematic |
+| Failures of the self-checking sequencer bench around the model | at most 0 | 0 | 0 | — |  | tt | 0 | 0 | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 | 0 | — |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 | 0 | — |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | 396.95 | — | ns | tt | 396.95 | 396.95 | met |
+| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | 0.237 | — | ns | tt | 0.237 | 0.237 | met |
+| Derate applied to cells and nets in the flow's timing | at least 5 | 5 | 5 | — | % | tt | 5 | 5 | met |
+| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0256 | 0.0273 | 0.1059 | °C | ss_cold | 0.0051 | 0.0256 | met on the schematic |
+| Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | 3.1231 | — | kOhm | ss_cold | 0.83607 | 3.1231 | met on the schematic |
+| Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | 0.025185 | — | V | ss_cold | 0.0066968 | 0.025185 | met on the schematic |
+| Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | 0.15427 | — | nA | ff_hot | 0.0025886 | 0.15427 | met on the schematic |
+| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.472 | 96.472 | — | dB | ff_hot vdd=1.6 | 96.472 | 107.1 | met on the schematic |
+| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.6094 | 7.352 | 7.3708 | us | ss_cold | 6.3652 | 7.6094 | met on the schematic |
+| Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | 0 | — |  | tt | 0 | 0 | met on the schematic |
 <!-- results end -->
 
 ## Open items
 
-Every row of the specification is built and met (CI run of commit e32dcaf, SIGNOFF PASS on both configurations). Settling, the last row to close, reads 0.027 C at ss, 1.6 V and -40 C against 0.05 C. Its residue was the PGA's slow phase-B mode at gain 48, which scales with every R and C of the path, not COFF's drive failing to follow r_e (doc/notes/pga_gain48_settling.md gives the runs that ruled that out). The VG and OUT loads that only the gain-12 and reset loops need now float at gain 48, and RO was rebalanced.
+Every row of the specification is built and met with both drawn blocks extracted in the channel (CI run of commit 019a0fb, SIGNOFF PASS on all three configurations). The PGA capacitor array is drawn as a common centroid with a dummy ring (doc/notes/pgacap_layout.md); its three charge ratios are within 0.043 % of 12, 48 and 7 on the extracted layout against ±0.2 %, and a planted layout fault that runs OUT over the virtual ground's plates reads about -0.9 % and is caught. With the array's wire estimates gone, the PGA loop at gain 48 with the ADC gate open fell to 57.6 deg at ff_hot, and a fixed 200 fF load on OUT in the array restores it (doc/notes/pga_out_fixed_load.md). Settling reads 0.026 C at ss, 1.6 V and -40 C against 0.05 C.
 
 Open items stand in signoff/pending, which `make check` prints:
 
 - At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.72 to 1.02 mV short (-0.33 to -0.47 C, doc/crossings.md, both arrays extracted; -0.27 to -0.39 C before the PGA array was drawn). The emitter's own pole there is 1.19 us, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
 - One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md). The bench now runs on KLU, because Sparse was found to lose precision in its AC solves (doc/notes/loops_operating_point.md); whether that was the cause of the recorded move was not checked.
-- The CI run of commit e32dcaf took 11,180 s of CPU against the 9,000 s aim, and 26 min 39 s on 8 cores against 30 min. A later CI run of the same benches (commit fb474b0) took 30 min 35 s and 11,917 s with the same figures, so the 30-minute aim stands in signoff/pending too (see Run time). Commit c975793 took 9,295 s. The model bench now runs the whole channel at three temperatures of each corner, and a second planted fault reruns it; Run time gives the runs; how much of the rise is the machine's hour was not separated.
-- A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget. Beside the old bench in the same conditions it takes 0.67 of the time (doc/notes/channel_clock_breakpoints.md).
+- The CI run of commit 019a0fb took 14,757 s of CPU against the 9,000 s aim, and 43 min 38 s on 8 cores against 30 min, at an hour when benches that this release did not touch ran 1.5 to 2 times as long as in the CI run of commit e32dcaf (11,180 s, 26 min 39 s). Side by side with the commit before, a whole-channel run costs 7 % more with the extracted PGA array. Both aims stand in signoff/pending (see Run time). Commit c975793 took 9,295 s.
+- A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget (85.5 s beside 80.1 s for commit 5e9108d in the same conditions; doc/notes/channel_clock_breakpoints.md).
 
 The model's agreement row now compares the model with the whole channel at -40 C, at each corner's own temperature and at 125 C, each temperature with parameters from its own block benches (review finding R19). Its first run failed by 0.161 C at 125 C with ss_cold's process and supply, where gain 12 settles short. The PGA bench now runs in the real analog core with the sequencer's edges and a tight tolerance, and the model carries the sense line's residue at the phase-B hold, measured in that bench. The row reads 0.0114, 0.0118 and 0.0082 C at tt, ss_cold and ff_hot (CI run of e32dcaf), and the model's records lie within 0.018 C of the transistors' wide bench at its eight temperatures (doc/model.md, doc/notes/model_pga_bench.md). A second planted fault, fc_degeneration_half, moves the model's own averaged noise through its noise decks (R20). For the earlier rise of the agreement to 0.049 C, which had no cause (R23), two faults of the old PGA bench as large as the rise were found and fixed, and MLO was ruled out; the commits of the rise were not rerun.
 
 ## Run time
 
 <!-- time begin -->
-| Run | c975793 | This release | Aim |
+| Run | e32dcaf (before the PGA array was drawn) | This release (019a0fb) | Aim |
 |---|---|---|---|
-| the whole CI, .ci/run on a clean clone, 8 cores | 24 min 47 s, 9,295 s of CPU | 26 min 39 s, 11,180 s of CPU (commit e32dcaf); 30 min 35 s, 11,917 s (commit fb474b0, the same benches, an hour later) | 30 min, 9,000 s |
-| model bench, a corner, in the CI run (wall) | 212 to 232 s, at the corner's temperature | 257 to 405 s, at -40 C, the corner's temperature and 125 C | |
-| model bench, the three corners side by side (`signoff sim`, otherwise idle machine) | | 986 s of CPU (tt 398 s, ss_cold 283 s, ff_hot 305 s), 4 min 13 s | |
-| faults of the CI run (wall) | 287 s, three faults, one of them on a model row | 328 s, four faults, two of them on model rows | |
-| one whole-channel run (function deck at tt), side by side with two other decks on an otherwise idle machine | 110 s of one core | not rerun: no circuit, channel deck or record control changed | 60 s |
-| longest jobs of the CI run (wall) | wide 507 to 539 s a corner, zoom 350 to 407 s, supply 238 to 262 s, model 212 to 232 s, flow 216 s | wide 485 to 521 s, model 257 to 405 s, zoom 342 to 374 s, supply 259 to 280 s, flow 235 s | |
+| the whole CI, .ci/run on a clean clone, 8 cores | 26 min 39 s, 11,180 s of CPU | 43 min 38 s, 14,757 s of CPU, at a slower hour (the row below) | 30 min, 9,000 s |
+| benches this release did not touch, in the CI run (wall) | OTA gain 34 to 56 s a corner, flow 235 s, mux switch 1 s | OTA gain 57 to 87 s, flow 425 s, mux switch 2 s | |
+| one whole-channel run (function deck at tt), side by side with the commit before on an otherwise idle machine | 80.1 s of one core (commit 5e9108d, the same benches as e32dcaf) | 85.5 s | 60 s |
+| the OTA gain bench at tt, in the same side-by-side run | 80.2 s of CPU | 78.1 s | |
+| faults of the CI run (wall) | 328 s, four faults on the channel | 501 s, four on the channel; 56 s for the PGA array's, beside the channel's run | |
+| longest jobs of the CI run (wall) | wide 485 to 521 s a corner, model 257 to 405 s, zoom 342 to 374 s, supply 259 to 280 s, flow 235 s | wide 764 to 930 s, model 500 to 778 s, zoom 535 to 642 s, supply 504 to 509 s, flow 425 s | |
 
-The model bench now runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner. The first CI run of this release, on commit 552fff7, took 31 min 44 s and 13,363 s of CPU. The bench then measured every term at every temperature. It now measures the zoomed range's terms and the noise spectra only where the model uses them, and solves unit 0 for every unit on a run without mismatch (commit e32dcaf; doc/notes/model_bench_cost.md). The unchanged wide bench took 609 to 628 s a corner in the run of 552fff7 and 485 to 521 s in the run of e32dcaf, so part of the difference between the two runs is the machine's hour. CPU time is not a steady unit on this machine: a whole-channel run took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The CI run of e32dcaf meets the 30-minute aim and misses 9,000 s of CPU by 24 %. The run of fb474b0, whose benches are those of e32dcaf, took 30 min 35 s with the same figures; its wide bench took 523 to 587 s a corner and its faults 478 s, against 485 to 521 s and 328 s. Both the CPU time and the wall time stand in signoff/pending. `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each, with other one-off runs beside it in its first quarter hour).
+The drawn blocks' configurations run beside the channel's in `make check`, so the PGA array's DRC, LVS, row and fault (2 min 30 s in all) add no wall time. The CI run of this release came at an hour when every bench, touched or not, took 1.5 to 2 times as long as in the CI run of e32dcaf, so the two runs' totals do not compare. Side by side, the extracted PGA array costs a whole-channel run 7 % (37 more MIM instances, the dummies and the fixed OUT load, and the array's parasitics). CPU time is not a steady unit on this machine: the same whole-channel deck took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The model bench runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner (doc/notes/model_bench_cost.md). `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each); it was not rerun for this release.
 <!-- time end -->
 
 ## Layout of the repository

@@ -77,44 +77,44 @@ with G = 12 in the wide range and 48 in the zoomed range. Before trim the temper
 The figures below are from the sign-off run named in the table's first line. Every transistor figure is a simulation of the kit's models with junction areas and estimated wire loads. "Both arrays extracted" means that the two drawn blocks, the DEM unit array and the PGA capacitor array, are simulated from their extracted layouts (capacitance only) and every other block from its schematic. signoff's own status column says "on the schematic" for these rows, because the other blocks are schematics. The column "Both arrays from their schematics" gives the same row with the two arrays' schematics in place of their layouts, from a second run, where one was made. The PGA array's schematic carries no wire estimate any more, so that column shows the array without its wiring. Rows of the model come from the real-number model with its parameters taken from transistor benches at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, -40 °C, res and cap high) and ff_hot (ff, 2.0 V, 125 °C, res and cap low).
 
 <!-- spec begin -->
-Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 35be418 (.ci/run on a clean clone, 2026-12-21), with the DEM array's schematic column from `signoff sim signoff/cistemp.toml function wide zoom supply --schematic --corner tt,ss_cold,ff_hot` on commit becb4da.
+Written by tools/datasheet_table.tcl from spec/table.md of the CI run of commit 019a0fb (.ci/run on a clean clone, 2026-12-22, SIGNOFF PASS; signoff/cistemp_demarray.toml and signoff/cistemp_pgacap.toml SIGNOFF PASS in the same run), with the column "PGA array from its schematic with its wire estimates" from the CI run of commit e32dcaf, with the DEM array extracted, and the column "Both arrays from their schematics" from `signoff sim signoff/cistemp.toml function spread wide zoom supply noise settle current loops fc_kick model --schematic` on commit 019a0fb, where neither array's schematic has a wire estimate.
 
-| Row | Limit | Worst, sign-off run | DEM array from its schematic | Unit | Where | From | Status |
-|---|---|---|---|---|---|---|---|
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6517 | 1.6207 | % | tt | transistors, DEM array extracted | met on the schematic |
-| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1656 | 2.1293 | % | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.2016 | 0.2076 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.014 | 0.0139 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.014 | 0.0139 | °C | ff_hot | transistors, DEM array extracted | met on the schematic (stretch) |
-| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.065634 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic |
-| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.065634 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | met on the schematic (stretch) |
-| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7734 | — | °C | tt, sigma of 30 samples | transistors, DEM array extracted | measured on the schematic (stretch) |
-| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1189 | 0.1189 | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2758 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.0969 | — | °C | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.0965 | — | °C | ff_hot | model, parameters from transistors | met on the schematic |
-| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0273 | — | °C | ss_cold | transistors, DEM array extracted | met on the schematic |
-| Supply current, averaged over one conversion of a transient | at most 120 | 110.09 | — | uA | tt | transistors, DEM array extracted | met on the schematic |
-| Phase margin of the V-to-I loop | at least 60 | 108.02 | — | deg | ss_cold | transistors, DEM array extracted | met on the schematic |
-| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | — | deg | ff_hot | transistors, DEM array extracted | met on the schematic |
-| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | — | us | ss_cold | transistors, block alone | met on the schematic |
-| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0489 | — | °C | ff_hot | model, parameters from transistors | met on the schematic |
-| Failures of the self-checking sequencer bench around the model | at most 0 | 0 | — |  | tt | RTL in Icarus | met |
-| Unknown outputs after reset, in Icarus | at most 0 | 0 | — |  | tt | RTL in Icarus | met |
-| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 | — |  | tt | routed sequencer, OpenSTA | met |
-| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | — | ns | tt | routed sequencer, OpenSTA | met |
-| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | — | ns | tt | routed sequencer, OpenSTA | met |
-| Derate applied to cells and nets in the flow's timing | at least 5 | 5 | — | % | tt | routed sequencer, OpenSTA | met |
-| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0273 | — | °C | ss_cold | transistors, DEM array extracted | met on the schematic |
-| Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | — | kOhm | ss_cold | transistors, block alone | met on the schematic |
-| Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | — | V | ss_cold | transistors, block alone | met on the schematic |
-| Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | — | nA | ff_hot | transistors, block alone | met on the schematic |
-| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.472 | — | dB | ff_hot vdd=1.6 | transistors, block alone | met on the schematic |
-| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.352 | — | us | ss_cold | transistors, DEM array extracted | met on the schematic |
-| Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | — |  | tt | RTL in ngspice through d_cosim, kit cells | met on the schematic |
+| Row | Limit | Worst, sign-off run | PGA array from its schematic with its wire estimates | Both arrays from their schematics | Unit | Where | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at the typical corner | at least -2, at most 2 | 1.6485 | 1.6508 | 1.6216 | % | tt | transistors, both arrays extracted | met on the schematic |
+| Wide-range output step against 12 (kT/q) ln 8 at the corner's temperature, untrimmed, at every corner | at least -3, at most 3 | 2.1634 | 2.166 | 2.1325 | % | ff_hot | transistors, both arrays extracted | met on the schematic |
+| Wide range, largest error after two-point trim at 0 and 85 °C, from -40 to 125 °C (extracted DEM array once drawn) | at most 0.6 | 0.1903 | 0.193 | 0.2014 | °C | ff_hot | transistors, both arrays extracted | met on the schematic |
+| Zoomed range, largest error after two-point trim at 25 and 45 °C, from 25 to 45 °C | at most 0.2 | 0.0118 | 0.0118 | 0.0114 | °C | ff_hot | transistors, both arrays extracted | met on the schematic |
+| Zoomed range, largest error after two-point trim, stretch goal | at most 0.1 | 0.0118 | 0.0118 | 0.0114 | °C | ff_hot | transistors, both arrays extracted | met on the schematic (stretch) |
+| Spread at 27 °C before trim, one DEM rotation averaged: sigma within 0.3333 °C (3 sigma within ±1.0 °C) | at most 0.3333 | 0.043766 | 0.063156 | 0.065246 | °C | tt, sigma of 30 samples | transistors, both arrays extracted | met on the schematic |
+| Spread at 27 °C before trim, stretch goal: sigma within 0.1667 °C (3 sigma within ±0.5 °C) | at most 0.1667 | 0.043766 | 0.063156 | 0.065246 | °C | tt, sigma of 30 samples | transistors, both arrays extracted | met on the schematic (stretch) |
+| Spread at 27 °C before trim with DEM stopped (one conversion at a fixed pointer), reported | no limit | 1.7892 | 1.7726 | 2.1358 | °C | tt, sigma of 30 samples | transistors, both arrays extracted | measured on the schematic (stretch) |
+| Largest wide-range reading change from 1.6 to 2.0 V, at 27 and 125 °C | at most 0.2 | 0.1218 | 0.1204 | 0.1177 | °C | ff_hot | transistors, both arrays extracted | met on the schematic |
+| Noise of a single conversion, rms, estimated from .noise with sampled kT/C | at most 0.3 | 0.2713 | 0.2758 | 0.276 | °C | ff_hot | transistors, both arrays extracted | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, estimated from .noise with sampled kT/C | at most 0.12 | 0.0953 | 0.0969 | 0.097 | °C | ff_hot | transistors, both arrays extracted | met on the schematic |
+| Noise of a reading averaged over one DEM rotation, rms, from the model's long record | at most 0.12 | 0.0949 | 0.0965 | 0.0966 | °C | ff_hot | model, parameters from transistors | met on the schematic |
+| PGA output error at the end of each 10 us phase, as temperature, both gains | at most 0.05 | 0.0256 | 0.0273 | 0.1059 | °C | ss_cold | transistors, both arrays extracted | met on the schematic |
+| Supply current, averaged over one conversion of a transient | at most 120 | 110.09 | 110.09 | 108.28 | uA | tt | transistors, both arrays extracted | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 108.02 | 108.02 | 108.65 | deg | ss_cold | transistors, both arrays extracted | met on the schematic |
+| Phase margin of the PGA loop, worst of reset and both gains, and of any local loop inside its OTA (cascode boosters) | at least 60 | 68.899 | 68.899 | 68.899 | deg | ff_hot | transistors, both arrays extracted | met on the schematic |
+| Time from VDD at 90% of its ramp, from zero state, to unit current within 0.1% of final | at most 20 | 5.5956 | 5.5956 | — | us | ss_cold | transistors, block alone | met on the schematic |
+| Largest difference between the model's and the transistors' wide-range reading | at most 0.1 | 0.0117 | 0.0118 | 0.003 | °C | ss_cold | model, parameters from transistors | met on the schematic |
+| Failures of the self-checking sequencer bench around the model | at most 0 | 0 | 0 | — |  | tt | RTL in Icarus | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 | 0 | — |  | tt | RTL in Icarus | met |
+| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 | 0 | — |  | tt | routed sequencer, OpenSTA | met |
+| Worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 396.95 | 396.95 | — | ns | tt | routed sequencer, OpenSTA | met |
+| Worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.237 | 0.237 | — | ns | tt | routed sequencer, OpenSTA | met |
+| Derate applied to cells and nets in the flow's timing | at least 5 | 5 | 5 | — | % | tt | routed sequencer, OpenSTA | met |
+| PGA output error at the end of each 10 us phase, as temperature, gain 12 at the corner's temperature and gain 48 at 25 and 45 °C, at every corner | at most 0.05 | 0.0256 | 0.0273 | 0.1059 | °C | ss_cold | transistors, both arrays extracted | met on the schematic |
+| Sense gate on-resistance with the emitter at 0.85 V | at most 30 | 3.1231 | 3.1231 | — | kOhm | ss_cold | transistors, block alone | met on the schematic |
+| Force gate drop at 8 uA with the emitter at 0.85 V | at most 0.1 | 0.025185 | 0.025185 | — | V | ss_cold | transistors, block alone | met on the schematic |
+| Leakage of the off gates into the unselected sites | at most 0.3 | 0.15427 | 0.15427 | — | nA | ff_hot | transistors, block alone | met on the schematic |
+| PGA OTA open-loop gain, worst over OUT = VREF to VREF + 0.88 V | at least 96 | 96.472 | 96.472 | — | dB | ff_hot vdd=1.6 | transistors, block alone | met on the schematic |
+| Time for OUT to come within 0.11 mV of its settled level after a kick of 60 mV or more on the virtual ground, either direction, within the ADC's phase-B hold | at most 9.5 | 7.6094 | 7.352 | 7.3708 | us | ss_cold | transistors, both arrays extracted | met on the schematic |
+| Mismatches of the sequencer's outputs against its conversion table, through d_cosim and kit cells | at most 0 | 0 | 0 | — |  | tt | RTL in ngspice through d_cosim, kit cells | met on the schematic |
 <!-- spec end -->
 
-The model agreement row above is from the CI run of commit 35be418, when it compared the model with the transistors at each corner's own temperature alone. It now compares them at −40 °C, the corner's own temperature and 125 °C, and the CI run of commit e32dcaf reads 0.0114, 0.0118 and 0.0082 °C at tt, ss_cold and ff_hot (README; doc/model.md). Every other row of the CI run of commit e32dcaf is equal, to the printed digits, to the same row of the CI run of commit c975793, on the same netlists. The table above was not regenerated from either, because its schematic column needs a run of every block from its schematic, which was not made.
+Against the CI run of commit e32dcaf, where the PGA array was its schematic with wire estimates of 350 fF on SENSE, 150 fF on VG and 200 fF on OUT, every row is within a tenth of its margin except three. The spread moved from 0.063 to 0.044 °C: the extracted array carries 37 more MIM instances (the dummies and the fixed OUT load), so each mismatch sample's draws fall on other devices, and how much of the move that accounts for was not separated. The kick recovery at ss_cold rose by 0.26 us, 0.18 us of it with the extracted array alone (a one-off run before the fixed OUT load was added) and the rest with that load. The single-conversion noise at ff_hot fell by 0.0045 °C. With both arrays from their schematics, and so without either array's wiring, settling at ss_cold reads 0.106 °C against 0.05 °C. That run's gain-48 error comes from the DEM array's schematic: with the DEM array extracted and the PGA array from its schematic the settle bench reads 0.024 °C, and with both from their schematics and 324 fF put back on SENSE it reads 0.113 °C (one-off `signoff sim` runs at ss_cold on copies of commit 019a0fb). Zoomed settling thus depends on the capacitance that the DEM array's layout puts on the force line, which its schematic does not carry.
 
 The DEM array's own row is the ratio of the eight units together to eight times one unit, with FORCE and DUMP loaded by pnp sites. signoff/cistemp_demarray.toml signs it off on the extracted layout, after DRC in Magic and KLayout and LVS in netgen. The run has no mismatch, so the row sees the units' output resistance, leakage and the extracted capacitance on the steering edges, and never mismatch. That a linear gradient along the row cancels in each unit is a property of the mirrored placement (doc/notes/dem_layout.md), not a simulated figure.
 
@@ -167,15 +167,15 @@ Every row of the specification is met in the sign-off run above. Open items stan
 
 ## Compared with the reference designs
 
-The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 °C, a 3σ Variation of ±0.7 °C in the Spatial Domain and a 3σ Variation of ±1 °C in the Temporal Domain" (A. Abarca and A. Theuwissen), section 5.1. The second is "A CMOS-Imager-Pixel-Based Temperature Sensor for Dark Current Compensation" (S. Xie, A. Abarca Prouza and A. Theuwissen), Table I, cited by the title under which the first reference lists it, because the text that was read carries no title line. Both are substrate-pnp sensors read through a PGA, with DEM and CDS in the first, built and measured in image-sensor processes. Their figures are measured on silicon, while every cistemp figure is simulated: transistor figures from the CI run of commit 35be418, the energy from its supply current, and the resolution from its noise rows.
+The first reference is "In-Pixel Temperature Sensors with an Accuracy of ±0.25 °C, a 3σ Variation of ±0.7 °C in the Spatial Domain and a 3σ Variation of ±1 °C in the Temporal Domain" (A. Abarca and A. Theuwissen), section 5.1. The second is "A CMOS-Imager-Pixel-Based Temperature Sensor for Dark Current Compensation" (S. Xie, A. Abarca Prouza and A. Theuwissen), Table I, cited by the title under which the first reference lists it, because the text that was read carries no title line. Both are substrate-pnp sensors read through a PGA, with DEM and CDS in the first, built and measured in image-sensor processes. Their figures are measured on silicon, while every cistemp figure is simulated: transistor figures from the CI run of commit 019a0fb, with both drawn arrays extracted, the energy from its supply current, and the resolution from its noise rows.
 
 | | cistemp, wide range (simulated) | First reference, BJT sensors (measured) | Second reference, BJT sensor (measured) |
 |---|---|---|---|
 | Range | -40 to 125 °C | -40 to 100 °C | -20 to 80 °C |
-| Accuracy | ±0.20 °C after a two-point trim, worst corner, at eight temperatures (±0.20 °C in the model's 5 °C steps of commit 3f0bae2, doc/records.md) | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
-| Spread before trim, 3σ | ±0.20 °C, one rotation averaged (σ 0.066 °C of 30 mismatch samples); ±5.3 °C with the DEM stopped | ±0.7 °C in the spatial domain | — |
-| Noise | 0.28 °C rms a conversion, 0.097 °C rms a rotation, worst corner | ±1 °C (3σ) in the temporal domain | 0.04 °C resolution |
+| Accuracy | ±0.19 °C after a two-point trim, worst corner, at eight temperatures (±0.20 °C in the model's 5 °C steps of commit 3f0bae2, doc/records.md) | ±0.25 °C after a second-order fit | ±0.75 °C (3σ) after a second-order master curve |
+| Spread before trim, 3σ | ±0.13 °C, one rotation averaged (σ 0.044 °C of 30 mismatch samples); ±5.4 °C with the DEM stopped | ±0.7 °C in the spatial domain | — |
+| Noise | 0.27 °C rms a conversion, 0.095 °C rms a rotation, worst corner | ±1 °C (3σ) in the temporal domain | 0.04 °C resolution |
 | Energy | 4.0 nJ a conversion, 32 nJ a rotation (110.1 uA at 1.8 V, 20 us and 160 us), without the ADC | — | 8.3 uW for 400 ms, without the ADC |
-| Resolution figure of merit | 0.30 nJ K² (a rotation, 0.0969 °C) | — | 5.3 nJ K² |
+| Resolution figure of merit | 0.29 nJ K² (a rotation, 0.0953 °C) | — | 5.3 nJ K² |
 
 The references trim or fit with a second-order curve where cistemp uses a straight line through two points, and the second reference averages over a 400 ms conversion. The specification's spread is before trim, and the references' spatial spread is after their own calibration, so the rows compare only roughly.

@@ -35,7 +35,7 @@ The picture is made by `make layout-png` from the layout of commit f9c1109.
 
 ## Extraction
 
-Capacitance only, as signoff extracts it. Every unit carries 7.7 fF from its top plate's m4 to its own bottom plate (SENSE 368.6 fF over 48 units, OUT 7.68 fF, G12 23.08 fF over 3). That is Magic counting m4 over the m3 plate as coupling although the capm lies between them: its extraction rules put the MIM layers out of plane order on purpose, as the kit's tech file says. With the generator's full top pad the same term was 23.3 fF a unit, 4.6 %, so the contacts were narrowed to a 3.07 um strip. The term is equal in every unit, so it leaves the ratios, and it adds 1.5 % to every capacitor in the channel. For the same reason an m4 wire over the top plates would be seen only through its sidewall coupling to the contact strips, and its coupling to the capm itself would not be extracted.
+Capacitance only, as signoff extracts it. Every unit carries 7.7 fF from its top plate's m4 to its own bottom plate (SENSE 368.6 fF over 48 units, OUT 7.68 fF, G12 23.08 fF over 3). That is Magic counting m4 over the m3 plate as coupling although the capm lies between them: its extraction rules put the MIM layers out of plane order on purpose, as the kit's tech file says. With the generator's full top pad the same term was 23.3 fF a unit, 4.6 %, so the contacts were narrowed to a 3.07 um strip. The term is equal in every unit, so it leaves the ratios, and it adds 1.5 % to every capacitor of the array in the channel benches. For the same reason an m4 wire over the top plates would be seen only through its sidewall coupling to the contact strips, and its coupling to the capm itself would not be extracted.
 
 Stray capacitance to VSS and the substrate, from `signoff extract signoff/cistemp_pgacap.toml` on commit f9c1109, against the wire estimates that stood for the array in spice/cistemp_pga.spice before it was drawn:
 
@@ -76,4 +76,6 @@ In this layout an OUT or drive line cannot cross the virtual ground's network ot
 
 ## In the channel
 
-signoff/cistemp.toml gives cistemp_pgacap its layout key, so every channel bench simulates the extracted array, and spice/cistemp_pga.spice no longer carries the wire estimates of SENSE, VG and OUT. The array's wiring outside its ports, to the OTA and the switch block, is not estimated. With both arrays extracted, `signoff sim signoff/cistemp.toml function --corner tt` gave error_pct = 1.6485 %, against 1.6508 % with the PGA array from its schematic and its estimates (CI run of e32dcaf).
+signoff/cistemp.toml gives cistemp_pgacap its layout key, so every channel bench simulates the extracted array, and spice/cistemp_pga.spice no longer carries the wire estimates of SENSE, VG and OUT. The array's wiring outside its ports, to the OTA and the switch block, is not estimated. With both arrays extracted, `signoff sim signoff/cistemp.toml function --corner tt` gave error_pct = 1.6485 %, against 1.6508 % with the PGA array from its schematic and its estimates (CI run of e32dcaf). In the CI run of commit 019a0fb every channel row is met, and every row but the spread, the kick recovery and the single-conversion noise at ff_hot is within a tenth of its margin of the CI run of e32dcaf (doc/datasheet.md gives the three).
+
+A run with both arrays from their schematics (`signoff sim ... --schematic`) has neither array's wiring, and its settle bench misses at ss_cold with 0.106 °C, all of it at gain 48 and 45 °C. That comes from the DEM array: with the DEM array extracted and the PGA array from its schematic the bench reads 0.024 °C, and with both schematics and 324 fF put back on SENSE 0.113 °C (one-off runs at ss_cold on copies of commit 019a0fb).
