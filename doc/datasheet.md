@@ -154,7 +154,7 @@ The drawn PGA capacitor array (layout/cistemp_pgacap.tcl): the common-centroid c
 
 ![PGA capacitor array](cistemp_pgacap.png)
 
-The plots are made by `make plots` (tools/datasheet_plots.py) from a sign-off run and the records run of doc/records.md: here the CI run of commit e32dcaf and the records of commit 3f0bae2. The settling plot came out byte for byte as it was from the CI run of commit 35be418.
+The plots are made by `make plots` (tools/datasheet_plots.py) from a sign-off run and the records run of doc/records.md. The settling plot is from the CI run of commit 019a0fb, with both arrays extracted. The reading, trim and noise plots are from the CI run of commit e32dcaf and the records of commit 3f0bae2, before the PGA array was drawn, and were not remade, because the records were not rerun. Against the CI run of 019a0fb the transistors' untrimmed wide readings moved by -0.005 to -0.075 °C, the most at 125 °C with ss_cold's process and supply, where gain 12 settles slightly short, and the model with that netlist's parameters follows them to 0.0117 °C (row model_agreement).
 
 The model's lines and the transistors' points differ by at most 0.0124 °C (tt), 0.0175 °C (ss_cold) and 0.0082 °C (ff_hot) at the transistors' eight temperatures of the wide range, before trim (records of commit 3f0bae2 against the wide bench of the CI run of commit e32dcaf; doc/model.md gives every point). After the two-point trim the model's records give 0.178 to 0.200 °C in 5 °C steps, and the transistors 0.170 to 0.193 °C at their eight temperatures.
 
