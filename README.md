@@ -100,7 +100,7 @@ Open items stand in signoff/pending, which `make check` prints:
 - The CI run of commit 019a0fb took 14,757 s of CPU against the 9,000 s aim, and 43 min 38 s on 8 cores against 30 min, at an hour when benches that this release did not touch ran 1.5 to 2 times as long as in the CI run of commit e32dcaf (11,180 s, 26 min 39 s). Side by side with the commit before, a whole-channel run costs 7 % more with the extracted PGA array. Both aims stand in signoff/pending (see Run time). Commit c975793 took 9,295 s.
 - A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget (85.5 s beside 80.1 s for commit 5e9108d in the same conditions; doc/notes/channel_clock_breakpoints.md).
 
-The model's agreement row now compares the model with the whole channel at -40 C, at each corner's own temperature and at 125 C, each temperature with parameters from its own block benches (review finding R19). Its first run failed by 0.161 C at 125 C with ss_cold's process and supply, where gain 12 settles short. The PGA bench now runs in the real analog core with the sequencer's edges and a tight tolerance, and the model carries the sense line's residue at the phase-B hold, measured in that bench. The row reads 0.0109, 0.0117 and 0.0055 C at tt, ss_cold and ff_hot with both arrays extracted (CI run of 019a0fb; 0.0114, 0.0118 and 0.0082 C in the CI run of e32dcaf), and the model's records lie within 0.018 C of the transistors' wide bench at its eight temperatures (doc/model.md, doc/notes/model_pga_bench.md). A second planted fault, fc_degeneration_half, moves the model's own averaged noise through its noise decks (R20). For the earlier rise of the agreement to 0.049 C, which had no cause (R23), two faults of the old PGA bench as large as the rise were found and fixed, and MLO was ruled out; the commits of the rise were not rerun.
+The model's agreement row now compares the model with the whole channel at -40 C, at each corner's own temperature and at 125 C, each temperature with parameters from its own block benches (review finding R19). Its first run failed by 0.161 C at 125 C with ss_cold's process and supply, where gain 12 settles short. The PGA bench now runs in the real analog core with the sequencer's edges and a tight tolerance, and the model carries the sense line's residue at the phase-B hold, measured in that bench. The row reads 0.0109, 0.0117 and 0.0055 C at tt, ss_cold and ff_hot with both arrays extracted (CI run of 019a0fb; 0.0114, 0.0118 and 0.0082 C in the CI run of e32dcaf), and the model's records of commit 3f0bae2 lie within 0.018 C of the transistors' wide bench of the CI run of e32dcaf at its eight temperatures (doc/model.md, doc/notes/model_pga_bench.md). The records were not rerun with the PGA array extracted, and the wide bench of 019a0fb lies up to 0.075 C below them, at 125 C with ss_cold's process and supply. A second planted fault, fc_degeneration_half, moves the model's own averaged noise through its noise decks (R20). For the earlier rise of the agreement to 0.049 C, which had no cause (R23), two faults of the old PGA bench as large as the rise were found and fixed, and MLO was ruled out; the commits of the rise were not rerun.
 
 ## Run time
 
