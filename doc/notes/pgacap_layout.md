@@ -35,7 +35,7 @@ The picture is made by `make layout-png` from the layout of commit f9c1109.
 
 ## Extraction
 
-Capacitance only, as signoff extracts it. Every unit carries 7.7 fF from its top plate's m4 to its own bottom plate (SENSE 368.6 fF over 48 units, OUT 7.68 fF, G12 23.08 fF over 3). That is Magic counting m4 over the m3 plate as coupling although the capm lies between them: its extraction rules put the MIM layers out of plane order on purpose, as the kit's tech file says. With the generator's full top pad the same term was 23.3 fF a unit, 4.6 %, so the contacts were narrowed to a 3.07 um strip. The term is equal in every unit, so it leaves the ratios, and it adds 1.5 % to every capacitor of the array in the channel benches. For the same reason an m4 wire over the top plates would be seen only through its sidewall coupling to the contact strips, and its coupling to the capm itself would not be extracted.
+Capacitance only, as signoff extracts it. Every unit carries 7.7 fF from its top plate's m4 to its own bottom plate (SENSE 368.6 fF over 48 units, OUT 7.68 fF, G12 23.08 fF over 3). That is Magic counting m4 over the m3 plate as coupling although the capm lies between them: its extraction rules put the MIM layers out of plane order on purpose, as the kit's tech file says. With the generator's full top pad the same term was 23.3 fF a unit, 4.6 %, so the contacts were narrowed to a 3.07 um strip. The term is equal in every unit, so it leaves the ratios, and it adds 1.5 % to every capacitor of the array in the channel benches. The extraction rules give the capm layer no coupling rule at all, so an m4 wire over the top plates is seen only through its sidewall coupling to the contact strips and its overlap with the m3 plates below, and its coupling to the capm itself is not extracted.
 
 Stray capacitance to VSS and the substrate, from `signoff extract signoff/cistemp_pgacap.toml` on commit f9c1109, against the wire estimates that stood for the array in spice/cistemp_pga.spice before it was drawn:
 
@@ -62,7 +62,7 @@ From `signoff sim signoff/cistemp_pgacap.toml pgacap` at each corner on commit f
 ## Failures met on the way
 
 - The first bench held VG with a gain of 1e8 and a 1e15 Ohm shunt, floated VGL and OUTL on 1e12 Ohm, and read 10 pF steps. Its output drifted by 10 uV/us with nothing moving, and the gain-48 error read 0.49 %, then 0.12 % to 0.47 % as the shunts changed. The numbers were the solver's, not the layout's. The bench now uses the values above and reads settled levels.
-- signoff refused the first bench because it never used {vdd}, which the locked corners set. The array has no supply, and the locked row cannot carry a reason. The bench now drives the gain connections and COFF through the PGA's switch block from VDD, which is how the array is driven in the channel. A first try connected the block's reset switch to the held VG, and its leakage through the amplifier's 1e15 Ohm shunt put the output at 1,000 V.
+- signoff refused the first bench because it never used {vdd}, which the locked corners set. The array has no supply, and the locked row cannot carry a reason. The bench now drives the gain connections and COFF through the PGA's switch block from VDD, which is how the array is driven in the channel. A first try connected the block's reset switch to the held VG, and its leakage through the amplifier's 1e15 Ohm shunt put the output at 1,000 V. The same try had the block's OFF and GAIN pins swapped in the instance, so COFF never stepped.
 - DRC failed once, on capm.11: the m3 bar joining the OUT loads' bottom plates lay 0.85 um below their capm, against 1.34 um for unrelated m3. It now lies 1.35 um below, reached by tabs from the plates.
 - Narrowing the top contacts broke LVS: the dummies' m4 ties and the ring's links had been drawn to the full pad. They now run to the strip at the unit's centre.
 - The first placement joined VGL on a bus beside SENSE below the ring, with VGL tracks down the corner columns. SENSE to VGL was 41.6 fF and the gain-48 error 0.142, 0.125 and 0.164 % at tt, ss_cold and ff_hot (the bench above on that layout), most of the ±0.2 %. Joining VGL under the dummy ring took it to 9.5 fF.
