@@ -57,7 +57,7 @@ benches/pgacap.sp runs two copies of the extracted array, one in the gain-12 sta
 | ss_cold | -0.0017 % | +0.0328 % | +0.0082 % | 0.0328 % |
 | ff_hot | -0.0021 % | +0.0430 % | +0.0113 % | 0.0430 % |
 
-From `signoff sim signoff/cistemp_pgacap.toml pgacap` at each corner on commit f9c1109. `signoff run signoff/cistemp_pgacap.toml` on its working tree ended SIGNOFF PASS (DRC in Magic and KLayout, LVS in netgen, the row, the planted fault). The gain-48 error is the 9.5 fF from SENSE to VGL, which reaches VG through C4 while VGL floats. The gain-12 error is the centre units' slightly larger share of coupling to neighbouring top plates. At ff_hot the figures move by at most 0.002 % when the charge amplifier's gain goes from 1e5 to 1e7, its feedback capacitor from 1 to 10 pF, or its shunt from 1e14 to 1e16 Ohm.
+From `signoff sim signoff/cistemp_pgacap.toml pgacap` at each corner on commit f9c1109. `signoff run signoff/cistemp_pgacap.toml` on its working tree ended SIGNOFF PASS (DRC in Magic and KLayout, LVS in netgen, the row, the planted fault). The gain-48 error is the 9.5 fF from SENSE to VGL, which reaches VG through C4 while VGL floats. The gain-12 error matches C2's units carrying 0.013 fF more top-to-bottom coupling each than the average C1 unit (G12 23.078 fF over three units against SENSE's 7.680 fF a unit). At ff_hot the figures move by at most 0.002 % when the charge amplifier's gain goes from 1e5 to 1e7, its feedback capacitor from 1 to 10 pF, or its shunt from 1e14 to 1e16 Ohm.
 
 ## Failures met on the way
 
@@ -72,7 +72,7 @@ From `signoff sim signoff/cistemp_pgacap.toml pgacap` at each corner on commit f
 
 tests/faults/pgacap_out_over_vg.patch runs an m4 line from the fixed C2 unit's own bottom-plate strip up column 0, over the top plates of the three units above it and 0.6 um from their contact strips, to the gap under the VG bus. It is DRC clean and LVS clean, because the line belongs to OUT and touches nothing else. OUT then couples to VG outside C2, and pga_ratio reads -0.87, -0.77 and -0.98 % at tt, ss_cold and ff_hot. The extraction sees only the line's sidewall coupling to the contact strips, so on silicon the error would be larger. The signoff run above caught it.
 
-In this layout an OUT or drive line cannot cross the virtual ground's network otherwise without DRC or LVS failing first: on m4 across the array it runs into the dummies' ties, on m5 into the VG straps, and m3 between the plates breaks capm.11.
+From the geometry, and not tried, an OUT or drive line could not cross the virtual ground's network in other ways without DRC or LVS failing first: on m4 across the array it would run into the dummies' ties, on m5 into the VG straps, and m3 between the plates would break capm.11.
 
 ## In the channel
 
