@@ -97,7 +97,7 @@ Open items stand in signoff/pending, which `make check` prints:
 
 - At 1.6 V and 125 C with res and cap high, a crossing outside the locked corners, gain 12 settles 0.72 to 1.02 mV short (-0.33 to -0.47 C, doc/crossings.md, both arrays extracted; -0.27 to -0.39 C before the PGA array was drawn). The emitter's own pole there was 1.19 us before the array was drawn, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
 - One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md). The bench now runs on KLU, because Sparse was found to lose precision in its AC solves (doc/notes/loops_operating_point.md); whether that was the cause of the recorded move was not checked.
-- The CI run of commit 019a0fb took 14,757 s of CPU against the 9,000 s aim, and 43 min 38 s on 8 cores against 30 min, at an hour when benches that this release did not touch ran 1.5 to 2 times as long as in the CI run of commit e32dcaf (11,180 s, 26 min 39 s). Side by side with the commit before, a whole-channel run costs 7 % more with the extracted PGA array. Both aims stand in signoff/pending (see Run time). Commit c975793 took 9,295 s.
+- The CI run of commit 58ea415 took 10,720 s of CPU against the 9,000 s aim, and 25 min 44 s on 8 cores against 30 min. The CI run of commit 019a0fb, with the same benches and figures, took 43 min 38 s and 14,757 s at an hour when every bench ran 1.5 to 2 times as long, so the wall time stands in signoff/pending beside the CPU time (see Run time). Side by side with the commit before, a whole-channel run costs 7 % more with the extracted PGA array. Commit c975793 took 9,295 s.
 - A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget (85.5 s beside 80.1 s for commit 5e9108d in the same conditions; doc/notes/channel_clock_breakpoints.md).
 
 The model's agreement row now compares the model with the whole channel at -40 C, at each corner's own temperature and at 125 C, each temperature with parameters from its own block benches (review finding R19). Its first run failed by 0.161 C at 125 C with ss_cold's process and supply, where gain 12 settles short. The PGA bench now runs in the real analog core with the sequencer's edges and a tight tolerance, and the model carries the sense line's residue at the phase-B hold, measured in that bench. The row reads 0.0109, 0.0117 and 0.0055 C at tt, ss_cold and ff_hot with both arrays extracted (CI run of 019a0fb; 0.0114, 0.0118 and 0.0082 C in the CI run of e32dcaf), and the model's records of commit 3f0bae2 lie within 0.018 C of the transistors' wide bench of the CI run of e32dcaf at its eight temperatures (doc/model.md, doc/notes/model_pga_bench.md). The records were not rerun with the PGA array extracted, and the wide bench of 019a0fb lies up to 0.075 C below them, at 125 C with ss_cold's process and supply. A second planted fault, fc_degeneration_half, moves the model's own averaged noise through its noise decks (R20). For the earlier rise of the agreement to 0.049 C, which had no cause (R23), two faults of the old PGA bench as large as the rise were found and fixed, and MLO was ruled out; the commits of the rise were not rerun.
@@ -105,16 +105,16 @@ The model's agreement row now compares the model with the whole channel at -40 C
 ## Run time
 
 <!-- time begin -->
-| Run | e32dcaf (before the PGA array was drawn) | This release (019a0fb) | Aim |
+| Run | e32dcaf (before the PGA array was drawn) | This release | Aim |
 |---|---|---|---|
-| the whole CI, .ci/run on a clean clone, 8 cores | 26 min 39 s, 11,180 s of CPU | 43 min 38 s, 14,757 s of CPU, at a slower hour (the row below) | 30 min, 9,000 s |
-| benches this release did not touch, in the CI run (wall) | OTA gain 34 to 56 s a corner, flow 235 s, mux switch 1 s | OTA gain 57 to 87 s, flow 425 s, mux switch 2 s | |
+| the whole CI, .ci/run on a clean clone, 8 cores | 26 min 39 s, 11,180 s of CPU | 25 min 44 s, 10,720 s of CPU (commit 58ea415); 43 min 38 s, 14,757 s (commit 019a0fb, the same benches, at a slower hour) | 30 min, 9,000 s |
+| benches this release did not touch, in the CI runs (wall) | OTA gain 34 to 56 s a corner, flow 235 s | OTA gain 34 to 46 s and flow 254 s (58ea415); 57 to 87 s and 425 s (019a0fb) | |
 | one whole-channel run (function deck at tt), side by side with the commit before on an otherwise idle machine | 80.1 s of one core (commit 5e9108d, the same benches as e32dcaf) | 85.5 s | 60 s |
 | the OTA gain bench at tt, in the same side-by-side run | 80.2 s of CPU | 78.1 s | |
-| faults of the CI run (wall) | 328 s, four faults on the channel | 501 s, four on the channel; 56 s for the PGA array's, beside the channel's run | |
-| longest jobs of the CI run (wall) | wide 485 to 521 s a corner, model 257 to 405 s, zoom 342 to 374 s, supply 259 to 280 s, flow 235 s | wide 764 to 930 s, model 500 to 778 s, zoom 535 to 642 s, supply 504 to 509 s, flow 425 s | |
+| faults of the CI run (wall) | 328 s, four faults on the channel | 291 s, four on the channel; 35 s for the PGA array's, beside the channel's run (58ea415) | |
+| longest jobs of the CI run (wall) | wide 485 to 521 s a corner, model 257 to 405 s, zoom 342 to 374 s, supply 259 to 280 s, flow 235 s | wide 490 to 529 s, zoom 343 to 404 s, model 248 to 373 s, supply 245 to 255 s, flow 254 s (58ea415) | |
 
-The drawn blocks' configurations run beside the channel's in `make check`, so the PGA array's DRC, LVS, row and fault (2 min 30 s in all) add no wall time. The CI run of this release came at an hour when every bench, touched or not, took 1.5 to 2 times as long as in the CI run of e32dcaf, so the two runs' totals do not compare. Side by side, the extracted PGA array costs a whole-channel run 7 % (37 more MIM instances, the dummies and the fixed OUT load, and the array's parasitics). CPU time is not a steady unit on this machine: the same whole-channel deck took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The model bench runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner (doc/notes/model_bench_cost.md). `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each); it was not rerun for this release.
+The drawn blocks' configurations run beside the channel's in `make check`, so the PGA array's DRC, LVS, row and fault (about 1 min 30 s in the run of 58ea415) add no wall time of their own. The CI run of 019a0fb came at an hour when every bench, touched or not, took 1.5 to 2 times as long as in the other runs, and its figures equal those of 58ea415, which changes only docs after it. Side by side, the extracted PGA array costs a whole-channel run 7 % (37 more MIM instances, the dummies and the fixed OUT load, and the array's parasitics). CPU time is not a steady unit on this machine: the same whole-channel deck took 64 s of CPU alone at one hour and 128 s alone at another, so builds are compared only side by side. The model bench runs the whole channel at three temperatures of each corner, seven runs in all, with the block benches at each (doc/model.md), and two planted faults rerun it at every corner (doc/notes/model_bench_cost.md). `make records` took 1 h 2 min 31 s of wall time and 16,431 s of CPU (commit 3f0bae2, 3 jobs of at most 2 decks each); it was not rerun for this release.
 <!-- time end -->
 
 ## Layout of the repository
