@@ -4,18 +4,12 @@
 # Usage: tclsh tools/readme_results.tcl RUN_LABEL [TABLE [TITLE LABEL VALUES]...]
 # TABLE defaults to build/signoff/cistemp/spec/table.md, which `signoff run signoff/cistemp.toml` writes.
 
-package require csv
-
-# A figure to five significant digits, as signoff's own table prints it
-proc figure {value} {
-    if {[string is double -strict $value]} { return [format %.5g $value] }
-    return $value
-}
-
 proc fail {message} {
     puts stderr "readme_results: $message"
     exit 1
 }
+
+source [file join [file dirname [info script]] spec_tables.tcl]
 
 set columns [lrange $argv 2 end]
 lassign $argv label table
@@ -30,40 +24,16 @@ set lines [split [string trim [read $file]] \n]
 close $file
 if {![string match "| Row |*" [lindex $lines 0]]} { fail "$table does not start with the table's header" }
 
-# Values of each further run, by row name and corner; rows by their about text, from the configuration
+# Values of each further run, by row name and corner, and each row's name by its about text
 set titles {}
 set sources {}
 set others {}
-set names [dict create]
 foreach {title column_label path} $columns {
-    if {![file readable $path]} { fail "no values at $path" }
-    set file [open $path]
-    set values [split [string trim [read $file]] \n]
-    close $file
-    if {[lindex $values 0] ne "row,where,value,unit,netlist"} { fail "$path does not start with the values' header" }
-    set other [dict create]
-    foreach line [lrange $values 1 end] {
-        set cells [csv::split $line]
-        if {[llength $cells] != 5} { fail "$path: cannot read '$line'" }
-        dict set other [lindex $cells 0] [lindex $cells 1] [figure [lindex $cells 2]]
-    }
     lappend titles $title
     lappend sources "the column \"$title\" from $column_label"
-    lappend others $other
+    lappend others [read_values $path]
 }
-if {$columns ne {}} {
-    foreach path {signoff/cistemp.limits.toml signoff/cistemp.toml} {
-        set file [open $path]
-        set text [read $file]
-        close $file
-        foreach block [split [regsub -all {\n(?=\[)} $text "\x01"] \x01] {
-            if {[string match {\[\[spec\]\]*} $block] && [regexp -line {^name = "([^"]+)"} $block -> name]
-                    && [regexp -line {^about = "([^"]+)"} $block -> about]} {
-                dict set names $about $name
-            }
-        }
-    }
-}
+set names [dict map {about entry} [read_figures {signoff/cistemp.limits.toml signoff/cistemp.toml}] {lindex $entry 0}]
 
 set rows {}
 foreach line $lines {
