@@ -12,7 +12,7 @@ cistemp PGA capacitor array, charge ratios with the drive nodes stepped and the 
 * GAIN 12
 * Reset open, G12 joined to OUT, both loads on VSS, COFF held at VSS
 xcap_a sense_a vg_a out_a g12_a offd_a vgl_a outl_a 0 cistemp_pgacap
-xsw_a vdd 0 vref rst 0 gain12 vref out_a g12_a offd_a vgl_a outl_a cistemp_pgasw
+xsw_a vdd 0 vref rst off12 gain12 vref out_a g12_a offd_a vgl_a outl_a cistemp_pgasw
 rsense_a sense_s sense_a 1k
 rout_a out_s out_a 1k
 eamp_a q_a 0 vref vg_a 1e6
@@ -35,6 +35,8 @@ vref_source vref_s 0 {vref_level}
 rvref vref_s vref 1k
 vrst rst_s 0 0
 rrst rst_s rst 1k
+voff12 off12_s 0 0
+roff12 off12_s off12 1k
 vgain12 gain12_s 0 0
 rgain12 gain12_s gain12 1k
 vgain48 gain48_s 0 {vdd}

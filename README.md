@@ -49,7 +49,7 @@ A conversion is 40 cycles (20 us) and a DEM rotation is eight conversions of one
 
 ## Results
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layouts of the two drawn blocks, the DEM unit array (cistemp_demarray) and the PGA capacitor array (cistemp_pgacap), and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner and temperature, and the agreement row compares it with the whole channel at -40 C, the corner's own temperature and 125 C; the sequencer rows come from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. Each drawn array is signed off on its own: signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %) and signoff/cistemp_pgacap.toml (the same checks, the pga_ratio row, 0.043 % worst at ff_hot against ±0.2 %, and a planted layout fault). signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the arrays' extracted netlists. Two more columns give the same row from the CI run before the PGA array was drawn (its schematic with wire estimates) and from a run with both arrays from their schematics, where neither carries its wiring; doc/datasheet.md discusses where they differ. Rows not met are listed in signoff/pending.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every transistor figure of the channel below is simulated by signoff with the kit's models, from the extracted layouts of the two drawn blocks, the DEM unit array (cistemp_demarray) and the PGA capacitor array (cistemp_pgacap), and the schematic netlists of every other block. The model rows come from the real-number model with parameters from transistor benches at the same corner and temperature, and the agreement row compares it with the whole channel at -40 C, the corner's own temperature and 125 C; the sequencer rows come from Icarus, and the flow rows from the routed sequencer; doc/datasheet.md gives each row's source. Each drawn array is signed off on its own: signoff/cistemp_demarray.toml (DRC in Magic and KLayout, LVS in netgen, the dem_ratio row on the extracted netlist, -0.0055 % worst at ff_hot against ±0.1 %) and signoff/cistemp_pgacap.toml (the same checks, the pga_ratio row, 0.043 % worst at ff_hot against ±0.2 %, and a planted layout fault), both in the CI run of 019a0fb. signoff's status column says "on the schematic" for the channel rows because the other blocks are still schematics; each run's cells.spice holds the arrays' extracted netlists. Two more columns give the same row from the CI run before the PGA array was drawn (its schematic with wire estimates) and from a run with both arrays from their schematics, where neither carries its wiring; doc/datasheet.md discusses where they differ. Rows not met are listed in signoff/pending.
 
 <!-- results begin -->
 Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 019a0fb (.ci/run on a clean clone, 2026-12-22, SIGNOFF PASS; signoff/cistemp_demarray.toml and signoff/cistemp_pgacap.toml SIGNOFF PASS in the same run), with the column "PGA array from its schematic with its wire estimates" from the CI run of commit e32dcaf, with the DEM array extracted, and the column "Both arrays from their schematics" from `signoff sim signoff/cistemp.toml function spread wide zoom supply noise settle current loops fc_kick model --schematic` on commit 019a0fb, where neither array's schematic has a wire estimate.
@@ -91,7 +91,7 @@ Copied by tools/readme_results.tcl from spec/table.md of the CI run of commit 01
 
 ## Open items
 
-Every row of the specification is built and met with both drawn blocks extracted in the channel (CI run of commit 019a0fb, SIGNOFF PASS on all three configurations). The PGA capacitor array is drawn as a common centroid with a dummy ring (doc/notes/pgacap_layout.md); its three charge ratios are within 0.043 % of 12, 48 and 7 on the extracted layout against ±0.2 %, and a planted layout fault that runs OUT over the virtual ground's plates reads about -0.9 % and is caught. With the array's wire estimates gone, the PGA loop at gain 48 with the ADC gate open fell to 57.6 deg at ff_hot, and a fixed 200 fF load on OUT in the array restores it (doc/notes/pga_out_fixed_load.md). Settling reads 0.026 C at ss, 1.6 V and -40 C against 0.05 C.
+Every row of the specification is built and met with both drawn blocks extracted in the channel (CI run of commit 019a0fb, SIGNOFF PASS on all three configurations). The PGA capacitor array is drawn as a common centroid with a dummy ring (doc/notes/pgacap_layout.md); its three charge ratios are within 0.043 % of 12, 48 and 7 on the extracted layout against ±0.2 %, and a planted layout fault that runs OUT over the virtual ground's plates reads -0.77 to -0.98 % and is caught (both in the same CI run). With the array's wire estimates gone, the PGA loop at gain 48 with the ADC gate open fell to 57.6 deg at ff_hot (`signoff sim` of the loop bench before the fix), and a fixed 200 fF load on OUT in the array restores it (doc/notes/pga_out_fixed_load.md names the runs). Settling reads 0.026 C at ss, 1.6 V and -40 C against 0.05 C (CI run of 019a0fb).
 
 Open items stand in signoff/pending, which `make check` prints:
 
