@@ -4,7 +4,7 @@ With the PGA capacitor array extracted into the channel and its three wire estim
 
 ## Cause
 
-In that state OUT carries no ADC capacitor and, at gain 48, no CL either, so the OTA's output pole is set by the feedback network and OUT's own stray. The estimate had put 200 fF on OUT, and the drawn array has 14 fF. The estimates on SENSE (350 fF) and VG (150 fF) also lowered the loop gain above a few MHz, where C1's branch no longer reaches an AC ground through the sense gate. The runs below, each at ff_hot on a copy of the tree with one change in spice/cistemp_pga.spice, split it:
+In that state OUT carries no ADC capacitor and, at gain 48, no CL either, so the OTA's output pole is set by the feedback network and OUT's own stray. The estimate had put 200 fF on OUT, and the drawn array has 14 fF. The estimates on SENSE (350 fF) and VG (150 fF) also pulled the crossing down, as the runs below show. Which of the two does it, and by what path, was not split. The runs below, each at ff_hot on a copy of the tree with one change in spice/cistemp_pga.spice, split it:
 
 | Change | Crossing of the gain-48, gate-open loop | Phase there |
 |---|---|---|
