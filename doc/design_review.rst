@@ -244,7 +244,7 @@ The PGA's capacitors were drawn as one array (layout/cistemp_pgacap.tcl) and put
      - Inside the array every drive net runs on m2 under the bottom plates, and VG on m4 and m5 above them. The planted fault pgacap_out_over_vg runs OUT up column 0 on m4 beside the top plates' contact strips, and pga_ratio reads -0.77 to -0.98 %.
      - Fault pgacap_out_over_vg (spec:pga_ratio) in signoff/cistemp_pgacap.toml.
    * - R24
-     - Documents put gain 12's 125 °C settling shortfall only at 1.6 V with res and cap high. It also falls short there at every supply, and at tt.
+     - Documents put gain 12's 125 °C settling shortfall only at 1.6 V with res and cap high. It also falls short at ss at every supply, and at tt.
      - none, no row missed
-     - Condition reworded (issue 24).
+     - Reworded (issue 24).
      - Pending row crossing_settling_passives_high.

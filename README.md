@@ -95,7 +95,7 @@ Every row of the specification is built and met with both drawn blocks extracted
 
 Open items stand in signoff/pending, which `make check` prints:
 
-- At 125 C, gain 12 settles short of 0.05 C at the phase-B hold at ss with res and cap high at every supply from 1.6 to 2.0 V, at ff with res and cap high at 1.6 V, and at tt with typical passives at every supply (the whole-channel runs of issue 24 for 1.8 V, 2.0 V and tt). None of these points is a locked corner, and the specification's settling row, at ss, 1.6 V and -40 C, is met. At 1.6 V with res and cap high, gain 12 is 0.72 mV (ss) and 1.02 mV (ff) short (-0.33 and -0.47 C, doc/crossings.md, both arrays extracted; -0.27 and -0.39 C before the PGA array was drawn). The emitter's own pole at ff there was 1.19 us before the array was drawn, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
+- At 125 C, gain 12 settles short of 0.05 C at the phase-B hold at ss with res and cap high at every supply from 1.6 to 2.0 V, at ff with res and cap high at 1.6 V, and at tt with typical passives at every supply (the whole-channel runs of issue 24 for 1.8 V, 2.0 V and tt). None of these points is a locked corner, and the specification's settling row, at ss, 1.6 V and -40 C, is met. At 1.6 V with res and cap high, gain 12 is 0.72 mV (ss) and 1.02 mV (ff) short (-0.33 and -0.47 C, both arrays extracted, make crossings on dd7a8b4 in doc/crossings.md; -0.27 and -0.39 C before the PGA array was drawn, make crossings on 41baba5). The emitter's own pole at ff there was 1.19 us before the array was drawn, and the gain-12 loop adds the rest within the supply budget (doc/notes/pga_settling_hot_lowv.md).
 - One drawing of the leaf schematics moved the loop bench's reset-point margin from 122.7 to 98.6 deg with the same devices and nets. The bench's copies were found coupled through a shared reference, which is now removed, but that does not explain the move (doc/notes/loops_reset_open_order.md). The bench now runs on KLU, because Sparse was found to lose precision in its AC solves (doc/notes/loops_operating_point.md); whether that was the cause of the recorded move was not checked.
 - The CI run of commit 58ea415 took 10,720 s of CPU against the 9,000 s aim, and 25 min 44 s on 8 cores against 30 min. The CI run of commit 019a0fb, with the same benches and figures, took 43 min 38 s and 14,757 s at an hour when every bench ran 1.5 to 2 times as long, so the wall time stands in signoff/pending beside the CPU time (see Run time). Side by side with the commit before, a whole-channel run costs 7 % more with the extracted PGA array. Commit c975793 took 9,295 s.
 - A whole-channel run takes 64 to 128 s of one core on this machine, depending on the hour, against its 60 s budget (85.5 s beside 80.1 s for commit 5e9108d in the same conditions; doc/notes/channel_clock_breakpoints.md).

@@ -162,7 +162,7 @@ The model's lines and the transistors' points differ by at most 0.0124 °C (tt),
 
 Every row of the specification is met in the sign-off run above. Open items stand in signoff/pending:
 
-- At 125 °C, gain 12 settles short of 0.05 °C at the phase-B hold at ss with res and cap high at every supply from 1.6 to 2.0 V, at ff with res and cap high at 1.6 V, and at tt with typical passives at every supply (the whole-channel runs of issue 24 for 1.8 V, 2.0 V and tt). None of these points is a corner of the sign-off, and the specification's settling row, at ss, 1.6 V and -40 °C, is met. At 1.6 V with res and cap high, gain 12 is 0.72 mV (ss) and 1.02 mV (ff) short at the hold (-0.33 and -0.47 °C) with both arrays extracted, doc/crossings.md; before the PGA array was drawn it read -0.27 and -0.39 °C. The emitter's own pole at ff there was 1.19 us, which leaves 0.06 to 0.11 °C even behind an ideal amplifier, and the gain-12 loop adds the rest (doc/notes/pga_settling_hot_lowv.md). Gain 48 is settled to 0.046 °C there.
+- At 125 °C, gain 12 settles short of 0.05 °C at the phase-B hold at ss with res and cap high at every supply from 1.6 to 2.0 V, at ff with res and cap high at 1.6 V, and at tt with typical passives at every supply (the whole-channel runs of issue 24 for 1.8 V, 2.0 V and tt). None of these points is a corner of the sign-off, and the specification's settling row, at ss, 1.6 V and -40 °C, is met. At 1.6 V with res and cap high, gain 12 is 0.72 mV (ss) and 1.02 mV (ff) short at the hold (-0.33 and -0.47 °C) with both arrays extracted (make crossings on dd7a8b4, doc/crossings.md). Before the PGA array was drawn it read -0.27 and -0.39 °C (make crossings on 41baba5). The emitter's own pole at ff there was 1.19 us, which leaves 0.06 to 0.11 °C even behind an ideal amplifier, and the gain-12 loop adds the rest (doc/notes/pga_settling_hot_lowv.md). Gain 48 is settled to 0.046 °C there.
 - The loop bench's reset-point margin moved once with a redrawn leaf and could not be repeated (doc/notes/loops_reset_open_order.md). A coupling between the bench's copies through a shared reference was found and removed, but it does not explain the move. The row takes the booster loop, 68.9 deg worst.
 
 ## Compared with the reference designs
